@@ -1,0 +1,51 @@
+ramp: VDDH ramps 0 -> vddh in 10 us with VDD held low, then VDD ramps in 1 us; RX_SEL high with VDD
+* clamp_gate_v = the VDDH clamp gate's peak over the whole run (the clamp must stay off on a 10 us ramp).
+* Also (finding F6): the four switch gates (behind their gate resistors) and VDDH's current at the end of the VDDH
+* ramp and 2 us later, before VDD rises, and the gates once VDD is up (RX: series RX on, shunt RX off).
+.include ip/switchguard.sp
+.param rxsel=1
+Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
+Vddh vddhs 0 PWL(0 0 10u {vddh})
+Rddh vddhs VDDH 0.1
+Vdd  vdds 0 PWL(0 0 14u 0 15u {vdd})
+Rdd  vdds VDD 0.1
+Vsel sel 0 PWL(0 0 14u 0 15u {vdd})
+Rsel sel RX_SEL 1k
+Vt3 t3s 0 PWL(0 0 14u 0 15u {vdd})
+Rt3 t3s T3 1k
+Rt2 T2 0 1k
+Rt1 T1 0 1k
+Rt0 T0 0 1k
+Iref VDD IREF 50u
+Rport p 0 50
+Cboard p ANT 100p
+Rtx TXIN 0 50
+XCmix LNA_OUT mg cap_cmim w=25.8u l=25.8u
+XRmix mg mb 0 rppd w=1u l=77u
+Vmb mb 0 0.5
+XMmix 0 mg 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+.control
+save v(xdut.xclamp.gate) v(xdut.xsw.grs) v(xdut.xsw.grh) v(xdut.xsw.gts) v(xdut.xsw.gth) i(vddh) v(vddh)
+tran 5n 25u 0 20n
+meas tran cg max v(xdut.xclamp.gate)
+echo "clamp_gate_v = $&cg"
+meas tran grs10 find v(xdut.xsw.grs) at=10u
+meas tran grh10 find v(xdut.xsw.grh) at=10u
+meas tran gts10 find v(xdut.xsw.gts) at=10u
+meas tran gth10 find v(xdut.xsw.gth) at=10u
+meas tran grs12 find v(xdut.xsw.grs) at=12u
+meas tran grh12 find v(xdut.xsw.grh) at=12u
+meas tran gts12 find v(xdut.xsw.gts) at=12u
+meas tran gth12 find v(xdut.xsw.gth) at=12u
+meas tran grsmx max v(xdut.xsw.grs) from=0 to=14u
+meas tran gtsmx max v(xdut.xsw.gts) from=0 to=14u
+let ih = -i(vddh)*1e6
+meas tran ih10 avg ih from=9.5u to=10u
+meas tran ih12 avg ih from=12u to=14u
+meas tran ihpk max ih from=0 to=14u
+meas tran grs25 find v(xdut.xsw.grs) at=25u
+meas tran grh25 find v(xdut.xsw.grh) at=25u
+meas tran gts25 find v(xdut.xsw.gts) at=25u
+meas tran gth25 find v(xdut.xsw.gth) at=25u
+.endc
+.end

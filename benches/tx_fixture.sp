@@ -1,0 +1,25 @@
+* tx_fixture: the front end with its supplies, controls, reference, ports and load, for the TX-mode and RX-mode
+* transient benches (tx, power). RX_SEL comes from the parameter rxsel (1 = RX, 0 = TX). Supplies through 0.1 ohm.
+Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
+Vdd   vdds 0 {vdd}
+Rdd   vdds VDD 0.1
+Vddh  vddhs 0 {vddh}
+Rddh  vddhs VDDH 0.1
+Vsel  sel 0 {rxsel*vdd}
+Rsel  sel RX_SEL 1k
+* trim at the mid code 8 (TRIM3 high), each bit through 1k
+Vt3 t3s 0 {vdd}
+Rt3 t3s T3 1k
+Rt2 T2 0 1k
+Rt1 T1 0 1k
+Rt0 T0 0 1k
+Iref VDD IREF 50u
+* ANT port: 50 ohm behind the board's 100 pF
+Rport p 0 50
+Cboard p ANT 100p
+* the mixer input that LNA_OUT drives: sg13_lv_nmos gate W 16u L 0.13u behind 1 pF, biased through 20k
+XCmix LNA_OUT mg cap_cmim w=25.8u l=25.8u
+XRmix mg mb 0 rppd w=1u l=77u
+Vmb mb 0 0.5
+XMmix 0 mg 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+.include benches/nodeset.sp

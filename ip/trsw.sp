@@ -1,0 +1,50 @@
+* trsw: series-shunt SPDT antenna switch in sg13_hv with the ESD pull-ups of the switch-carries-the-zap technique.
+* Ports: ANT RXN TXIN G_RXSER G_RXSH G_TXSER G_TXSH ESDBUS ESD_N VDDH VSS
+*   RX path ANT -> Mrxser -> RXN (Mrxsh shunts RXN to VSS in TX); TX path: port TXIN -> Ctx -> inner node TXN ->
+*   Mtxser -> ANT
+*   (Mtxsh shunts TXN to the decoupled VB node in RX). ANT and TXN sit at VB ~ 1.0 V (VDDH * 20k/66k) so the
+*   8 dBm tone (0.79 V peak) never takes a drain below VSS (finding F4).
+* Sizes (hand figures from tt operating-point and AC runs of lone devices at 27 C, not kept):
+*   sg13_hv_nmos L=0.45u: Ron*W = 2.0 kohm*um at VGS = 2.3 V (gate 3.3 V, source at VB 1.0 V); gate capacitance
+*   2.3 fF/um when on; off drain capacitance 0.39 fF/um; saturation current 0.35 mA/um at VGS = 2.5 V.
+*   RX series: a zap of 0.67 A must pass in saturation (its gate is at most ANT minus a diode drop, F2). Its off
+*   capacitance sets much of the TX loss: tx bench at tt, with the 1 pF-per-1.4 mm gate-source capacitor below:
+*   1.4 mm 1.54 dB, 1.2 mm 1.46 dB, 1.0 mm 1.38 dB (the plan's 2 mm: 1.56 dB without that capacitor). 1.0 mm needs
+*   more gate drive in a zap, which the larger shunt pays back by holding RXN low: ANT peaks at 5.31 V at ss_hot
+*   (hbm bench; 4.90 V with 1.2 mm, 4.73 V with 1.4 mm and a 2 mm shunt).
+*   RX shunt: carries the zap in triode to VSS; 2.4 mm holds RXN below 1 V at 0.64 A (hbm bench).
+*   Rg = 5k >> 1/(w*Cg) = 1/(2*pi*2.44G*2.3p) = 28 ohm keeps every gate AC-floating (gate follows the channel).
+.subckt trsw ANT RXN TXIN G_RXSER G_RXSH G_TXSER G_TXSH ESDBUS ESD_N VDDH VSS
+* --- RX branch
+XMrxser ANT grs RXN VSS sg13_hv_nmos w=1000u l=0.45u ng=100 ; Ron ~2.0 ohm in RX; carries the zap saturated (F2)
+XMrxsh  RXN grh VSS VSS sg13_hv_nmos w=2400u l=0.45u ng=240 ; zap path RXN -> VSS in triode (F3); ~0.9 pF on RXN in RX
+XRgrs   G_RXSER grs VSS rppd w=1u l=19.2u                   ; Rg 5k: AC-floating gate, 2.3 pF + 0.7 pF -> tau 15 ns
+XCgs    grs RXN cap_cmim w=21.6u l=21.6u                    ; 0.7 pF gate-source: in TX the off series' floating gate
+*                                                             followed ANT's swing by half (Vgs peak 0.31 V) and it
+*                                                             rectified 28 uA at ff_hot, pulling ANT's DC below 0 V
+*                                                             (tx bench, 1.4 mm); with ~0.7 pF per mm: Vgs 0.14 V,
+*                                                             1.5 uA, trough 0.40 V at ff_hot. In RX the gate follows
+*                                                             the channel, so it loads nothing.
+XRgrh   G_RXSH  grh VSS rppd w=1u l=19.2u                   ; Rg 5k, 5.5 pF -> tau 28 ns
+* --- TX branch
+XMtxser TXN gts ANT VSS sg13_hv_nmos w=600u l=0.45u ng=60   ; Ron ~3.3 ohm; 400u and 800u gave within 0.01 dB of
+*                                                             the same TX loss (its junctions offset its Ron)
+XMtxsh  TXN gth VB  VSS sg13_hv_nmos w=100u l=0.45u ng=10   ; ~20 ohm from TXN to the decoupled VB in RX (F4)
+XRgts   G_TXSER gts VSS rppd w=1u l=19.2u                   ; Rg 5k
+XRgth   G_TXSH  gth VSS rppd w=1u l=19.2u                   ; Rg 5k
+XCtx    TXIN TXN cap_cmim w=73u l=73u m=2                   ; TXIN DC block 16 pF (F4): 4 pF cost 0.35 dB more TX loss
+*                                                             against the shunt capacitance of ANT (AC run at tt)
+* --- RF bias: VB = VDDH * 20k / 66k = 1.0 V at 3.3 V (0.91 V at 3.0 V), 50 uA (0.17 mW) from VDDH.
+*     ANT's DC node carries ~126 pF (the board's 100 pF, the LNA's 10 pF Cc, the 16 pF TX block in TX), charged
+*     through the feed and the divider's Thevenin resistance: 10k + 14k gives tau = 3 us (main bench: ANT's level
+*     in each window). The plan's 230k/100k divider and 20k feed gave 11 us: ANT was still at 0.80 V 12 us after
+*     power-up (main bench, tt).
+XRvbt   VDDH VB VSS rhigh w=0.5u l=14.2u                    ; 46k top of the VB divider
+XRvbb   VB VSS VSS rhigh w=0.5u l=6.2u                      ; 20k bottom of the VB divider
+XCvb    VB VSS cap_cmim w=58u l=58u m=2                     ; 10 pF: VB is AC ground for the on TX shunt (6.5 ohm)
+XRant   VB ANT VSS rppd w=1u l=38.5u                        ; 10k: ANT bias feed, 200 x 50 ohm: 0.02 dB of NF
+* --- ESD pull-ups: during a zap ESD_N is low and ESDBUS ~ ANT - 1 V, so both RX gates rise and the zap flows
+*     ANT -> RX series -> RXN -> RX shunt -> VSS. Off in operation (ESD_N = ESDBUS).
+XMpurs  grs ESD_N ESDBUS ESDBUS sg13_hv_pmos w=300u l=0.45u ng=30 ; pulls both RX gates up within ns of a zap (hbm bench prints them)
+XMpurh  grh ESD_N ESDBUS ESDBUS sg13_hv_pmos w=300u l=0.45u ng=30 ; (same)
+.ends trsw

@@ -1,0 +1,60 @@
+"""Known-answer tests of the tone and drift measurements that the main and tx benches write in ngspice.
+
+tests/cases/tone_measure.sp applies the benches' methods (Fourier amplitude over whole periods, the insertion-loss
+and gain formulas, the 14-block drift fit) to ideal signals whose answers are known; a deck that names a node that
+does not exist must fail, with no figure.
+"""
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).parent
+CASE = HERE / "cases" / "tone_measure.sp"
+
+
+def run_deck(path, tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH: the measurement cannot be run")
+    out = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    return out.returncode, out.stdout + out.stderr
+
+
+def figures(text):
+    found = {}
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.M):
+        found[name] = float(value)
+    return found
+
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    code, text = run_deck(CASE, tmp_path_factory.mktemp("tone"))
+    assert code == 0, text[-2000:]
+    return figures(text)
+
+
+def test_amplitude_is_the_peak_not_twice_or_half(known):
+    assert known["amp_a_v"] == pytest.approx(0.70803, rel=2e-3)
+
+
+def test_insertion_loss_known_answer(known):
+    assert known["il_db"] == pytest.approx(1.000, abs=0.02)
+
+
+def test_gain_known_answer_whatever_the_phase(known):
+    assert known["gain_db"] == pytest.approx(20.000, abs=0.02)
+
+
+def test_drift_slope_sign_and_size(known):
+    assert known["drift_mv_per_us"] == pytest.approx(5.0, rel=0.02)
+
+
+def test_missing_node_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text(CASE.read_text().replace("v(a)*cos", "v(nosuchnode)*cos"))
+    code, text = run_deck(broken, tmp_path)
+    assert re.search(r"(?i)error|no such vector", text)
+    assert "il_db" not in figures(text) or not (0.9 < figures(text)["il_db"] < 1.1)

@@ -1,0 +1,101 @@
+"""Tests of benches/trim.py's own measurement code: the code search, the error figure, the output reader.
+Hand-computed answers; no ngspice needed."""
+import importlib.util
+import os
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+_spec = importlib.util.spec_from_file_location("trim", os.path.join(ROOT, "benches", "trim.py"))
+trim = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trim)
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def test_err_pct_known_answer():
+    # |5.2 - 5.0| / 5.0 * 100 = 4.0 ; a factor of 2 would give 8 or 2, a swapped sign the same 4 (absolute)
+    assert trim.err_pct(5.2e-3, 5.0e-3) == pytest.approx(4.0, abs=1e-9)
+    assert trim.err_pct(4.9e-3, 5.0e-3) == pytest.approx(2.0, abs=1e-9)
+    # relative to the target, not to the current: |4.0 - 5.0| / 5.0 = 20 %, not 25 %
+    assert trim.err_pct(4.0e-3, 5.0e-3) == pytest.approx(20.0, abs=1e-9)
+
+
+def test_err_pct_rejects_garbage():
+    with pytest.raises(ValueError):
+        trim.err_pct(float("nan"), 5e-3)
+    with pytest.raises(ValueError):
+        trim.err_pct(5e-3, 0.0)
+
+
+def test_pick_code_nearest_rising_and_falling():
+    # rising currents 4.0, 4.1, ... mA: target 4.52 mA is nearest code 5 (4.5 mA), not 6 (4.6)
+    rising = {c: (4.0 + 0.1 * c) * 1e-3 for c in range(16)}
+    assert trim.pick_code(rising, 4.52e-3) == 5
+    # the same values in the other order: now code 10 holds 4.5 mA
+    falling = {c: (5.5 - 0.1 * c) * 1e-3 for c in range(16)}
+    assert trim.pick_code(falling, 4.52e-3) == 10
+
+
+def test_pick_code_nearest_not_first_below_or_above():
+    # 4.95 lies below the target by 0.05, 5.10 above by 0.10: the nearer (below) wins; swapped, the above one wins
+    assert trim.pick_code({0: 4.95e-3, 1: 5.10e-3}, 5.0e-3) == 0
+    assert trim.pick_code({0: 5.10e-3, 1: 4.95e-3}, 5.0e-3) == 1
+    assert trim.pick_code({0: 5.05e-3, 1: 4.90e-3}, 5.0e-3) == 0
+    assert trim.pick_code({0: 4.90e-3, 1: 5.05e-3}, 5.0e-3) == 1
+
+
+def test_pick_code_end_codes():
+    # a current low everywhere picks the top code, high everywhere the bottom code (both end codes reachable)
+    low = {c: (3.0 + 0.05 * c) * 1e-3 for c in range(16)}
+    high = {c: (7.0 + 0.05 * c) * 1e-3 for c in range(16)}
+    assert trim.pick_code(low, 5e-3) == 15
+    assert trim.pick_code(high, 5e-3) == 0
+
+
+def test_pick_code_rejects_missing_or_garbled():
+    with pytest.raises(ValueError):
+        trim.pick_code({}, 5e-3)
+    with pytest.raises(ValueError):
+        trim.pick_code({0: 5e-3, 1: float("nan")}, 5e-3)
+
+
+def test_ref_current_is_seeded_and_within_5pct():
+    vals = [trim.ref_current(s) for s in range(1, 201)]
+    assert trim.ref_current(7) == trim.ref_current(7)
+    assert all(47.5e-6 <= v <= 52.5e-6 for v in vals)
+    assert max(vals) > 52.0e-6 and min(vals) < 48.0e-6   # it does spread over the +-5 %
+
+
+def _read(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def test_parse_figures_good_log():
+    fig = trim.parse_figures(_read("trim_good.log"), ["isearch0", "isearch1"])
+    assert fig["isearch0"] == pytest.approx(3.6186064578e-03, rel=1e-12)
+    assert fig["isearch1"] == pytest.approx(3.7192598419e-03, rel=1e-12)
+
+
+def test_parse_figures_missing_fails():
+    with pytest.raises(ValueError, match="missing"):
+        trim.parse_figures(_read("trim_missing.log"), ["isearch0", "isearch1"])
+
+
+def test_parse_figures_garbled_fails():
+    with pytest.raises(ValueError, match="garbled"):
+        trim.parse_figures(_read("trim_garbled.log"), ["isearch0", "isearch1"])
+
+
+def test_script_fails_without_its_inputs(tmp_path):
+    # no header or netlist: the bench must exit non-zero, not print figures
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path),
+               SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_SEED="1")
+    p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "trim.py")], env=env,
+                       capture_output=True, text=True)
+    assert p.returncode != 0
+    assert "err_pct" not in p.stdout

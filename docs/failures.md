@@ -1,0 +1,130 @@
+# Design failures
+
+Each failure met while building SwitchGuard: what failed, the cause, the fix, and the run that showed it. All runs
+are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line says otherwise.
+
+## 1. TX loss of the plan's first-cut switch: 1.83 dB at tt
+- What: the switch as first sized in the architecture (TX series 0.6 mm, TXIN DC block 4 pF) lost 1.83 dB from
+  TXIN to ANT at 2.44 GHz, typical corner, against a limit of 1.5 dB.
+- Cause: ANT and TXN carry about 2 pF of shunt capacitance (the off 2 mm RX series, the on TX series' own
+  junctions, the pads), and the 4 pF block's -j16 ohm in series with it added 0.35 dB. The TX series' width is
+  no lever: 400u, 600u and 800u gave the same loss within 0.01 dB, its junctions offsetting its on-resistance.
+  With the TX series replaced by a 3.3 ohm resistor the loss fell to 0.87 dB, and with the RX series removed to
+  1.01 dB: the junction capacitances, not the channel resistance, set the loss.
+- Fix: a 16 pF DC block (two 73u x 73u cmim): 1.47 dB at tt (small-signal). The remaining margin is thin; the
+  RX series width (set by the zap current, finding F2) is the next lever.
+- Run: AC runs of trsw alone between two 50 ohm ports, TX mode, tt (hand decks in the lead's scratch folder,
+  not kept); the figure of record is the tx bench's.
+
+## 2. Break-before-make with turn-on through Rg + 3 Rg
+- What: switching RX to TX, the RX shunt turning on through 20k would reach 0.7 V at 13 ns while the RX series,
+  turning off through 5k from 3.3 V, reaches 0.7 V only at 33 ns: both conduct for about 20 ns and discharge the
+  antenna's bias (the second review of the plan, case 1, a hand estimate).
+- Cause: the turn-on/turn-off resistance ratio is too small for the gate-capacitance ratio and for the shape of
+  the two exponentials (the turning-off gate must fall all the way to threshold, the turning-on one only rise to it).
+- Fix: see failure 3 (Rup = 40 Rg in each driver's PMOS leg).
+- Run: hand estimate of the review; the drv bench then measured the fix.
+
+## 3. Turn-on through 20 Rg was still too thin with real gate loads
+- What: with Rup = 100k (20 Rg) the RX-to-TX break-before-make margin was 40 ns at tt with linear cmim loads, but
+  16.1 ns at tt and 15.5 ns at ff_hot with real sg13_hv_nmos gates as loads, and -5.4 ns at ff_hot when the shunt
+  is read at that corner's 0.41 V threshold.
+- Cause: below threshold a MOS gate holds a fraction of its inversion charge, so a turning-on shunt crosses
+  threshold about twice as early as a capacitor model predicts; ff_hot's low threshold makes it worse.
+- Fix: Rup = 200k (40 Rg) in series with each output PMOS, and MOS gate loads in the bench: margins 50.5 to
+  56.5 ns (RX to TX) and 57 to 85 ns (TX to RX) at tt, ss_cold and ff_hot; +10.1 ns at ff_hot read at 0.4 V.
+  Cost: full turn-on in 1.3 to 1.7 us.
+- Run: benches/drv.sp at tt, ss_cold and ff_hot (`signoff sim` with a block configuration listing swctl, swdrv
+  and the two kit cells), and a variant of it read at 0.4 V at ff_hot.
+
+## 4. VDDH clamp gate rose during a VDDH ramp: 0.32 V at tt (limit 0.25 V)
+- Cause: while VDET is below threshold the detector's inverters are off, so the 2 mm clamp's drain overlap
+  capacitance pulled its floating gate up with VDDH.
+- Fix: 100k rppd from the clamp gate to VSS: 17 mV on a 10 us ramp.
+- Run: a ramp deck of the clamp block at the five corners (helper's scratch deck, not kept); now the ramp bench
+  (`make bench BENCH=ramp`).
+
+## 5. ANT spiked in the first nanosecond of a zap
+- What: the pull-ups' gate capacitance coupled ESD_N up to 1.4 V 0.75 ns into the zap, before the detector's first
+  inverter was up, so the RX shunt's gate was late: ANT 5.33 V at ss_hot.
+- Fix: 2 pF cmim from ESD_N to VSS: ANT 5.04 V at ss_hot, then set by the steady zap.
+- Run: the hbm bench at ss_hot, with the block-level stand-ins of the time.
+
+## 6. The HBM bench over-read RXN and the LNA gate
+- What: with a 0.2 ns maximum step the bench read 1.42 V at RXN and 1.19 V at the gate at tt, against 1.07 and
+  0.84 V at 0.05 ns.
+- Cause: the Lg/Cc input ringing was not resolved. Fix: maximum step 0.05 ns, reltol 1e-4 in that bench.
+
+## 7. The first HBM tester network peaked low
+- What: with 6 uH and 10 pF on the relay side it gave 0.599 A into a short (JS-001: at least 0.603 A).
+- Cause: the current droops during the 4 ns rise. Fix: 2 pF on the relay side (a scan of L and the strays):
+  0.644 A, 5.0 ns rise, 148 ns decay, 1.9 % ringing; 0.490 A and 6.1 ns into 500 ohm (tests/test_hbm.py).
+
+## 8. Trim held drift at ss_cold: 9.5 % after trim
+- Cause: the DAC sinks' drain voltage followed VDD (3.5 % between 1.2 and 1.08 V), and the PMOS output mirror sat
+  at 0.2 V across it while its diode sat at 0.58 V, so the ratio was 9.8 instead of 10.25 and moved with
+  temperature.
+- Fix: a low-voltage cascode diode so the mirror's two drains sit alike, NMOS cascodes, mirror length 2u -> 4u:
+  2.07 % after trim at ss_cold. Run: trim bench, 20 samples at ss_cold.
+
+## 9. Trim held drift at ff_hot: 4.2 to 6.8 % after trim, all 20 samples
+- Cause: the held code-8 current rose 5 % from 27 C / 1.2 V to 125 C / 1.32 V at ff. Two parts: the NMOS reference
+  mirror's drains sat at 0.15 V, near triode at ff, with 13 to 24 mV between input and sinks (+4.0 %); and the
+  replica drain's offset below VDD moved with temperature while Ls's series loss degenerated M1 but not the
+  replica (+1.1 %).
+- Fix: reference mirror L 4u -> 16u with an L = 2u cascode on every branch (all drains at ~0.2 V); the replica
+  drain set by a resistor (VDD - Ig Rg, flat in temperature); 6.4 ohm in the replica's source (10 x Ls's loss at
+  1/10 the current): worst 3.44 % at ff_hot, met at all five corners with 20 samples.
+- Run: trim bench, 20 samples at each corner (`signoff sim` with a block configuration of bias and lna).
+
+## 10. Trim step 2.39 % after that fix (limit of the plan: 2.3 %)
+- Cause: the fixed replica-current subtraction makes the LNA current move 1.05 x the DAC's own step.
+- Fix: base 38.5 units and the PMOS output mirror at 9.75 x: 2.28 % a step, codes 0 and 15 at -17.2 % and +17.0 %
+  of the 5.0 mA target. Run: DC runs of bias and lna at tt (helper's scratch decks, not kept).
+
+## 11. The off RX series rectified the TX tone: ANT's DC level fell below 0 V at ff_hot
+- What: in TX the off RX series (drain ANT, source RXN at 0 V) has a gate that floats through Rg and followed half
+  of ANT's swing: 0.31 V of Vgs at the crest. At ff_hot, with its low threshold, it drew 28 uA on average from
+  ANT: the tx bench's first run measured ANT falling at 236 mV/us, and the settled level would be below 0 V, so
+  the troughs forward-bias drain junctions (the second review's case 2 had predicted tens of uA).
+- Fix: a gate-source capacitor (0.7 pF on the 1.0 mm series) that divides the coupled swing: Vgs peak 0.14 V,
+  1.5 uA, ANT's trough 0.40 V at ff_hot. It costs TX loss (the off series' capacitance grows), which the
+  narrower series (failure 12) paid back.
+- Run: tx bench at ff_hot, before and after, with 1 pF and 2 pF tried (2 pF: 0.09 V but 0.05 dB more loss).
+
+## 12. TX loss rose again with that capacitor: 1.54 dB at tt
+- Cause: the off RX series' capacitance on ANT, now larger by the gate-source capacitor's share.
+- Fix: RX series 1.4 mm -> 1.0 mm (its capacitor scaled to 0.7 pF), RX shunt 2.0 -> 2.4 mm so that RXN stays low
+  in a zap: TX loss 1.38 dB at tt and 1.42 dB at ff_hot; ANT peaks at 5.31 V under 1 kV HBM at ss_hot.
+- Run: tx bench at tt and ff_hot and hbm at ss_hot for 1.4, 1.2 and 1.0 mm.
+
+## 13. ANT's bias settled in 11 us, not 2 us
+- What: the main bench found ANT at 0.80 V 12 us after power-up, against VB = 1.0 V.
+- Cause: ANT's DC node carries ~126 pF (the board's 100 pF, the LNA's 10 pF Cc, the 16 pF TX block) and charges
+  through the 20k feed plus the 70k Thevenin resistance of the 230k/100k divider: tau = 11 us.
+- Fix: divider 46k/20k (50 uA from VDDH) and a 10k feed: tau = 3 us; the main bench waits 15 us (5 tau).
+- Run: main bench at tt, before and after (ANT's level in each window).
+
+## 14. Bench: ANT preset with .ic gave a wrong operating point
+- What: the tx bench preset ANT with `.ic v(ANT)=...` to start at the settled level; the operating point of the
+  whole front end came out with ANT and VB 0.15 to 0.2 V low whatever the value asked.
+- Fix: a bench current source that injects the measured rectified current into ANT during the operating point and
+  switches off at 0.5 ns: the DC levels of ANT and VB are then those that the same current holds when settled.
+- Run: tx bench at tt.
+
+## 15. The receiver was dead after power-up at ss_cold
+- What: the main bench at ss_cold gave -20 dB of RX gain after power-up in both supply orders, with VDD drawing
+  0.05 mA (the reference alone); after the first TX-to-RX change it recovered to 21.4 dB. The rx bench's
+  operating point at ss_cold found the same dead state (-38.8 dB, NF 48.7 dB).
+- Cause: the bias loop had a second, zero-current state. With no current in its PMOS mirror, the cascode gate VCN
+  sits at 0 V, every NMOS cascode is off, IREF cannot flow into the mirror, and nothing starts it; a mode change
+  only kicked it by coupling (the second review's case 3 had asked for exactly this run).
+- Fix: a start-up in the bias block: while VCN is low a weak PMOS holds a node high that turns on an NMOS pulling
+  the PMOS mirror's gate down; once VCN is up the node is held at VSS and the start-up is off.
+- Run: main bench at ss_cold, before and after (21.4 dB after power-up in both orders, 5.69 mA from VDD).
+
+## 16. Operating point diverged to NaN at ff_cold
+- What: the tx bench at ff_cold: gmin stepping, then source stepping failed and every node went to NaN.
+- Fix: .nodeset starting guesses for the latches, detectors, bias loop and RF bias, written as functions of vdd
+  and vddh (benches/nodeset.sp), for the benches that start from an operating point.
+- Run: tx bench at ff_cold (scratch copy of the run's deck with and without the guesses).
