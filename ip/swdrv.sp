@@ -10,15 +10,20 @@
 * linear cmim loads (margin 26 ns at ff_hot) but only 15 ns with real MOS gate loads, whose charge below
 * threshold is a fraction of the inversion charge, and -5.4 ns with the shunt read at ff_hot's 0.41 V threshold
 * (hand run of the bench with a 0.4 V crossing).
-* 40 Rg, MOS loads (benches/drv.sp): RX->TX margin 50.5 to 56.5 ns, TX->RX 57 to 85 ns at tt, ss_cold, ff_hot;
-* at ff_hot the RX shunt reaching 0.4 V still comes 10.1 ns after the RX series falls below 0.7 V (same hand run).
-* Cost: full turn-on (90 %) of 1.3 to 1.4 us for the RX shunt and 1.6 to 1.7 us for the RX series.
+* With the plan's switch sizes as loads, 40 Rg gave RX->TX margins of 50.5 to 56.5 ns and TX->RX 57 to 85 ns at
+* tt, ss_cold and ff_hot.
 * Rup also limits what an unpowered zap pushes from a pulled-up gate through the output PMOS's drain-well diode
 * into VDDH to (V_gate - 0.7)/205k, about 20 uA at 5 V instead of about 0.7 mA (finding F11).
 * VDD-present detector: hv NMOS gated by VDD against a 2 uA long-channel hv PMOS; while VDD is low its buffered
 * output PDN is at VDDH and forces each latch to the safe state: series off, shunts on (finding F6). The latch
 * then holds that state until an input NMOS overpowers it, so a half-risen VDD leaves the safe state in place;
 * it releases at VDD = 0.78 to 0.88 V (bench, 200 ns VDD edge), below the 1.08 V minimum.
+* The RX series channel turns on through 400k: with the switch's 1.0 mm series (3 pF of gate with its gate-source
+* capacitor) and 2.4 mm shunt (5.5 pF) as loads, 200k left the TX->RX margin at +16 ns read at 0.7 V but -11 ns read
+* at 0.4 V at ff_hot (drv bench): the series crossed the lowest threshold before the shunt had fallen below it.
+* Now (drv bench, the switch itself as load, tt / ff_hot / ss_cold): RX->TX margin 157 / 156 / 167 ns at 0.7 V and
+* 74 / 78 / 90 ns at 0.4 V; TX->RX 98 / 60 / 147 ns at 0.7 V and 48 / 20 / 75 ns at 0.4 V. Cost: full turn-on (90 %)
+* in 2.4 to 2.6 us (RX shunt) and 2.1 to 2.3 us (RX series).
 * Static VDDH current (bench): 0.01 to 0.02 uA with VDD low; 2.1 to 2.3 uA with VDD up (the detector pull-up).
 .subckt swdrv EN_RXSER EN_RXSH EN_TXSER EN_TXSH G_RXSER G_RXSH G_TXSER G_TXSH VDD VDDH VSS
 * VDD-present detector (PDN high = VDD missing)
@@ -29,14 +34,14 @@ XMd1p pd pdr VDDH VDDH sg13_hv_pmos w=0.6u l=0.45u    ; NMOS and PMOS alike: a t
 XMd2n PDN pd VSS VSS sg13_hv_nmos w=1u l=0.45u        ; PDN = VDD missing, drives the four forcing NMOS
 XMd2p PDN pd VDDH VDDH sg13_hv_pmos w=2u l=0.45u      ; 2:1 for the hv PMOS's lower mobility
 * channels: the forcing input on side a makes the output high (shunts), on side b low (series)
-Xrs EN_RXSER G_RXSER VSS PDN VDD VDDH VSS swdrv_ch    ; RX series: forced off
+Xrs EN_RXSER G_RXSER VSS PDN VDD VDDH VSS swdrv_ch lup=778u ; RX series: forced off; Rup 400k (header)
 Xrh EN_RXSH  G_RXSH  PDN VSS VDD VDDH VSS swdrv_ch    ; RX shunt: forced on
 Xts EN_TXSER G_TXSER VSS PDN VDD VDDH VSS swdrv_ch    ; TX series: forced off
 Xth EN_TXSH  G_TXSH  PDN VSS VDD VDDH VSS swdrv_ch    ; TX shunt: forced on
 .ends swdrv
 
 * One driver channel: G follows EN (VDD logic) on the VDDH rail; FA high forces G high, FB high forces G low.
-.subckt swdrv_ch EN G FA FB VDD VDDH VSS
+.subckt swdrv_ch EN G FA FB VDD VDDH VSS lup=389u
 XMi1n enb EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u      ; lv input inverter, minimum: loads swctl with ~3 fF
 XMi1p enb EN VDD VDD sg13_lv_pmos w=1u l=0.13u
 XMi2n enp enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u     ; second inverter gives the true phase for the shifter
@@ -51,5 +56,5 @@ XMbn c b VSS VSS sg13_hv_nmos w=1u l=0.45u            ; hv inverter: c = !b, dri
 XMbp c b VDDH VDDH sg13_hv_pmos w=2u l=0.45u
 XMon G c VSS VSS sg13_hv_nmos w=10u l=0.45u ng=2      ; turn-off: 0.13 to 0.19k << Rg 5k (hand DC run)
 XMop x c VDDH VDDH sg13_hv_pmos w=2u l=0.45u          ; turn-on source; its speed is set by Rup, not by W
-XRup x G VSS rppd w=0.5u l=389u                       ; 200k = 40 Rg: slow turn-on (header), limits F11 current
+XRup x G VSS rppd w=0.5u l={lup}                      ; Rup: 200k = 40 Rg (l=389u) or 400k (RX series): slow turn-on, limits F11 current
 .ends swdrv_ch

@@ -17,7 +17,7 @@ detector of the VDDH rail clamp.
   pad |      |   (1 pF gate-RXN)  |                  Ls |      (lna)     VBIAS, VCAS <-[bias, 4-bit DAC]
       |   [Mtxser 0.6 mm]     [Mrxsh 2 mm]              VSS
       |      |                    |
-      |     TXN--[Mtxsh]--VB     VSS     gates <- Rg 5k <- [swdrv: 4 level shifters, turn-on through 200k,
+      |     TXN--[Mtxsh]--VB     VSS     gates <- Rg 5k <- [swdrv: 4 level shifters, turn-on through 200k (RX series 400k),
       |      |                                              VDD-present safe state] <- [swctl] <- RX_SEL
    [Dtrig] Ctx 16 pF -- TXIN pad       ^ ESD pull-ups (hv PMOS 300u from ESDBUS, gate ESD_N) on the RX gates
       |                                |

@@ -128,3 +128,13 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
 - Fix: .nodeset starting guesses for the latches, detectors, bias loop and RF bias, written as functions of vdd
   and vddh (benches/nodeset.sp), for the benches that start from an operating point.
 - Run: tx bench at ff_cold (scratch copy of the run's deck with and without the guesses).
+
+## 17. TX-to-RX break-before-make overlapped at ff_hot once the switch was resized
+- What: with the resized switch (1.0 mm series plus its 0.7 pF gate-source capacitor, 2.4 mm shunt) as the drivers'
+  load, the TX-to-RX margin was +16 ns read at 0.7 V but -11 ns read at 0.4 V at ff_hot (the lowest hv NMOS
+  threshold of the five corners is 0.41 V there): the smaller series rose through threshold before the larger
+  shunt had fallen below it.
+- Fix: the RX series channel turns on through 400k (the others 200k): +19.6 ns at ff_hot, +48 ns at tt, +75 ns at
+  ss_cold read at 0.4 V. Full turn-on of the RX series: 2.1 to 2.3 us. The drv bench now loads the drivers with the
+  switch itself and prints both margins at 0.4 V, which two rows of the project's configuration hold above 0.
+- Run: drv bench at tt, ff_hot and ss_cold.
