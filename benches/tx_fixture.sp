@@ -1,5 +1,5 @@
 * tx_fixture: the front end with its supplies, controls, reference, ports and load, for the TX-mode and RX-mode
-* transient benches (tx, power). RX_SEL comes from the parameter rxsel (1 = RX, 0 = TX). Supplies through 0.1 ohm.
+* TX-mode transient bench (tx). RX_SEL comes from the parameter rxsel (1 = RX, 0 = TX). Supplies through 0.1 ohm.
 Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
 Vdd   vdds 0 {vdd}
 Rdd   vdds VDD 0.1

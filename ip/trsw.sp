@@ -27,10 +27,13 @@ XCgs    grs RXN cap_cmim w=21.6u l=21.6u                    ; 0.7 pF gate-source
 *                                                             the channel, so it loads nothing.
 XRgrh   G_RXSH  grh VSS rppd w=1u l=19.2u                   ; Rg 5k, 5.5 pF -> tau 28 ns
 * --- TX branch
-XMtxser TXN gts ANT VSS sg13_hv_nmos w=600u l=0.45u ng=60   ; Ron ~3.3 ohm; 400u and 800u gave within 0.01 dB of
-*                                                             the same TX loss (its junctions offset its Ron)
+XMtxser TXN gts ANT VSS sg13_hv_nmos w=1400u l=0.45u ng=140 ; Ron ~1.4 ohm: at tt its width is no lever (600u to 1400u
+*                                                             within 0.01 dB), at ss_hot it is: tx bench 1.65 / 1.56 /
+*                                                             1.53 / 1.51 dB at 0.6 / 1.0 / 1.4 / 2.0 mm; its off
+*                                                             junctions on ANT cost RX NF (rx at tt: 3.09 / 3.29 /
+*                                                             3.43 dB at 0.6 / 1.4 / 2.0 mm)
 XMtxsh  TXN gth VB  VSS sg13_hv_nmos w=100u l=0.45u ng=10   ; ~20 ohm from TXN to the decoupled VB in RX (F4)
-XRgts   G_TXSER gts VSS rppd w=1u l=19.2u                   ; Rg 5k
+XRgts   G_TXSER gts VSS rppd w=1u l=19.2u                   ; Rg 5k, 3.2 pF -> tau 16 ns
 XRgth   G_TXSH  gth VSS rppd w=1u l=19.2u                   ; Rg 5k
 XCtx    TXIN TXN cap_cmim w=73u l=73u m=2                   ; TXIN DC block 16 pF (F4): 4 pF cost 0.35 dB more TX loss
 *                                                             against the shunt capacitance of ANT (AC run at tt)
