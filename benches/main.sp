@@ -1,10 +1,10 @@
 main: the whole front end in one transient: power-up, RX, RX to TX, TX, TX to RX, RX
 * Both supplies start at 0 V and ramp in each permitted order (order 0: VDDH over 10 us, then VDD; order 1: VDD,
-* then VDDH over 10 us), RX_SEL high (it follows VDD, as from logic on the same rail). After 15 us of settling
-* (5 tau of ANT's bias, 24k x 126 pF = 3 us) an RX tone of -30 dBm available at ANT; RX_SEL falls; 15 us later an
-* 8 dBm tone at TXIN; RX_SEL rises; 15 us later the RX tone again (the drivers turn fully on in 1.7 us). Tone windows are 100 ns; a PULSE grid puts a
-* breakpoint every 1/8 period in the windows (which read a known tone within 0.02 dB of its AC value), while the
-* waits take long steps.
+* then VDDH over 10 us), RX_SEL high (it follows VDD, as from logic on the same rail). After 17 us of settling
+* (5 tau of ANT's bias, 24k x 134 pF = 3.2 us) an RX tone of -30 dBm available at ANT; RX_SEL falls; 17 us later
+* an 8 dBm tone at TXIN; RX_SEL rises; 17 us later the RX tone again (the drivers turn fully on in 2.6 us). Tone
+* windows are 70 ns; a PULSE grid puts a breakpoint every 1/8 period in the windows (which reads a known tone
+* within 0.02 dB of its AC value, tests/cases/tone_measure.sp), while the waits take long steps.
 * rx_gain_db = 20 log10 (A_out / 10 mV): A_out is LNA_OUT's 2.44 GHz Fourier amplitude over 80 periods from 30 ns
 *              into the window; 10 mV is the incident wave, half the port EMF of 20 mV.
 * tx_il_db   = 10 log10 (P_avail / P_ant): P_avail = 8 dBm, P_ant = A^2 / (2 * 50 ohm) with A the amplitude across
@@ -14,7 +14,7 @@ main: the whole front end in one transient: power-up, RX, RX to TX, TX, TX to RX
 .include ip/switchguard.sp
 .param order=0
 .param per=4.0983607e-10 tg={per/8}
-.param tup=13u tw1=28u tc1=28.2u tw2=43.2u tc2=43.4u tw3=58.4u tend=58.6u
+.param tup=13u tw1=30u tc1=30.1u tw2=47.1u tc2=47.2u tw3=64.2u tend=64.3u
 * supplies through 0.1 ohm of bench wiring, ramped from 0 V
 Vddh vddhs 0 PWL(0 0 {order*2u} 0 {order*2u+10u} {vddh})
 Rddh vddhs VDDH 0.1
@@ -32,18 +32,18 @@ Rt0 T0 0 1k
 * reference current from the VDD rail
 Iref VDD IREF 50u
 * ANT port: 50 ohm, the board's 100 pF; RX tone in windows 1 and 3 (1 ns envelope edges)
-Venr envr 0 PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+99n} 1 {tw1+100n} 0 {tw3} 0 {tw3+1n} 1 {tw3+99n} 1 {tw3+100n} 0)
+Venr envr 0 PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+69n} 1 {tw1+70n} 0 {tw3} 0 {tw3+1n} 1 {tw3+69n} 1 {tw3+70n} 0)
 Bant s 0 V = v(envr) * 0.02 * sin(2*pi*2.44e9*time)
 Rport s p 50
 Cboard p ANT 100p
 * TXIN port: 50 ohm, 8 dBm available (EMF 1.5887 V peak) in window 2
-Vent envt 0 PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+99n} 1 {tw2+100n} 0)
+Vent envt 0 PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+69n} 1 {tw2+70n} 0)
 Btx st 0 V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
 Rtx st TXIN 50
 * time grid: 32 points a period in each tone window
-Vg1 g1 0 PULSE(0 1m {tw1} {tg} {tg} {tg} {4*tg} 488)
-Vg2 g2 0 PULSE(0 1m {tw2} {tg} {tg} {tg} {4*tg} 488)
-Vg3 g3 0 PULSE(0 1m {tw3} {tg} {tg} {tg} {4*tg} 488)
+Vg1 g1 0 PULSE(0 1m {tw1} {tg} {tg} {tg} {4*tg} 342)
+Vg2 g2 0 PULSE(0 1m {tw2} {tg} {tg} {tg} {4*tg} 342)
+Vg3 g3 0 PULSE(0 1m {tw3} {tg} {tg} {tg} {4*tg} 342)
 Rg1 g1 0 1meg
 Rg2 g2 0 1meg
 Rg3 g3 0 1meg
@@ -62,9 +62,9 @@ while run < 2
     reset
   end
   save v(lna_out) v(ant) v(p) v(s) v(xdut.xlna.g) i(vdd) i(vddh)
-  tran 0.1n 58.6u 0 20n
+  tran 0.1n 64.3u 0 20n
   let w = 2*pi*2.44e9
-  let t0 = 28u + 30n
+  let t0 = 30u + 30n
   let t1 = t0 + 80*4.0983607e-10
   let vc = v(lna_out)*cos(w*time)
   let vs = v(lna_out)*sin(w*time)
@@ -73,7 +73,7 @@ while run < 2
   let rx1 = 20*log10(2/(t1-t0)*sqrt(a1c^2+a1s^2)/0.01)
   meas tran ant1 avg v(ant) from=$&t0 to=$&t1
   meas tran idd1 avg i(vdd) from=$&t0 to=$&t1
-  let t0 = 43.2u + 30n
+  let t0 = 47.1u + 30n
   let t1 = t0 + 80*4.0983607e-10
   let pc = (v(p)-v(s))*cos(w*time)
   let ps = (v(p)-v(s))*sin(w*time)
@@ -83,16 +83,16 @@ while run < 2
   let tx2 = 10*log10(6.3096e-3/(atx^2/100))
   meas tran ant2 avg v(ant) from=$&t0 to=$&t1
   meas tran anttr2 min v(ant) from=$&t0 to=$&t1
-  let t0 = 58.4u + 30n
+  let t0 = 64.2u + 30n
   let t1 = t0 + 80*4.0983607e-10
   meas tran a3c integ vc from=$&t0 to=$&t1
   meas tran a3s integ vs from=$&t0 to=$&t1
   let rx3 = 20*log10(2/(t1-t0)*sqrt(a3c^2+a3s^2)/0.01)
   meas tran ant3 avg v(ant) from=$&t0 to=$&t1
-  meas tran dip1 min v(ant) from=28.2u to=43.2u
-  meas tran dip2 min v(ant) from=43.4u to=58.4u
+  meas tran dip1 min v(ant) from=30.1u to=47.1u
+  meas tran dip2 min v(ant) from=47.2u to=64.2u
   let ag = abs(v(xdut.xlna.g))
-  meas tran gpk max ag from=43.4u to=58.4u
+  meas tran gpk max ag from=47.2u to=64.2u
   echo "order $&run: RX gain after power-up $&rx1 dB, TX loss $&tx2 dB, RX gain after TX-to-RX $&rx3 dB"
   echo "rx_gain_db = $&rx1"
   echo "rx_gain_db = $&rx3"

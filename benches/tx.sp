@@ -1,9 +1,9 @@
 tx: TX mode, 8 dBm at TXIN, figures taken with ANT's DC level settled under the tone
-* ANT sits on VB through 20k and the board's 100 pF: any rectified current (the off RX series, whose gate follows
+* ANT sits on VB through 10k and the board's 100 pF: any rectified current (the off RX series, whose gate follows
 * ANT's swing) moves its DC level with a time constant of microseconds, far longer than a tone run can hold. So
 * (second review, case 2) the first run, from the operating point, fits a line to ANT's 10-period averages from
-* 20 to 77 ns into the tone: its slope D0 gives the rectified current I = C D0, with C = 118 pF on ANT's DC node
-* (the board's 100 pF, the 16 pF TXIN block through the on TX series, the switch and pad). A second run starts from
+* 20 to 77 ns into the tone: its slope D0 gives the rectified current I = C D0, with C = 134 pF on ANT's DC node
+* (the board's 100 pF, the 32 pF TXIN block through the on TX series, the switch and pad). A second run starts from
 * an operating point with that current injected into ANT by a bench source that switches off at 0.5 ns, as the
 * tone starts: its DC levels (ANT, and VB, into which the same current flows) are those that the tone's own
 * rectified current holds once settled. It gives the figures, and prints its residual drift of ANT in mV/us (0
@@ -67,7 +67,7 @@ foreach run 0 1
   let db = (14*sxb - sx*sb)/den
   let dd = (14*sxd - sx*sd)/den
   if $run = 0
-    let ip1 = 118p*da
+    let ip1 = 134p*da
     set ip1 = "$&ip1"
     let dfirst = da*1e-3
     set dfirst = "$&dfirst"

@@ -14,12 +14,12 @@ detector of the VDDH rail clamp.
           VB = VDDH*20k/66k (~1.0 V), 10 pF                              VDD    IREF  TRIM[3:0]
              |  10k                                                       |       |      |
   ANT -------+---[Mrxser 1.0 mm]---+ RXN --Cc--Lg--[M1]-+-[M2]--+ Ld||Ct||Rq -> LNA_OUT -> mixer input
-  pad |      |  (0.7 pF gate-RXN)  |                 Ls |       (lna)    VBIAS, VCAS <- [bias, 4-bit DAC]
-      |   [Mtxser 1.4 mm]    [Mrxsh 2.4 mm]            VSS
+  pad |      |  (0.5 pF gate-RXN)  |                 Ls |       (lna)    VBIAS, VCAS <- [bias, 4-bit DAC]
+      |   [Mtxser 1.8 mm]    [Mrxsh 2.4 mm]            VSS
       |      |                     |
       |     TXN--[Mtxsh]--VB      VSS    gates <- Rg 5k <- [swdrv: 4 level shifters, turn-on through 200k
       |      |                                              (RX series 400k), VDD-present safe state]
-   [Dtrig]  Ctx 16 pF -- TXIN pad                            <- [swctl, kit cells] <- RX_SEL
+   [Dtrig]  Ctx 32 pF -- TXIN pad                            <- [swctl, kit cells] <- RX_SEL
       |                          ESD pull-ups (hv PMOS 300u, source ESDBUS, gate ESD_N) on both RX gates
     ESDBUS --Cbus 10 pF      ESDBUS --[100k / 5 pF detector, 2 inverters on ESDBUS]--> ESD_N
       |  \--Rbus 200k-- VDDH
