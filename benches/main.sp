@@ -47,11 +47,7 @@ Vg3 g3 0 PULSE(0 1m {tw3} {tg} {tg} {tg} {4*tg} 342)
 Rg1 g1 0 1meg
 Rg2 g2 0 1meg
 Rg3 g3 0 1meg
-* the mixer input that LNA_OUT drives: sg13_lv_nmos gate W 16u L 0.13u behind 1 pF, biased through 20k
-XCmix LNA_OUT mg cap_cmim w=25.8u l=25.8u
-XRmix mg mb 0 rppd w=1u l=77u
-Vmb mb 0 0.5
-XMmix 0 mg 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+.include benches/mixer_load.sp
 Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
 .control
 set wr_singlescale

@@ -20,10 +20,7 @@ Iref VDD IREF 50u
 Rport p 0 50
 Cboard p ANT 100p
 Rtx TXIN 0 50
-XCmix LNA_OUT mg cap_cmim w=25.8u l=25.8u
-XRmix mg mb 0 rppd w=1u l=77u
-Vmb mb 0 0.5
-XMmix 0 mg 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+.include benches/mixer_load.sp
 .control
 save i(vdd) i(vddh) v(vdds) v(vddhs)
 tran 10n 30u 0 50n

@@ -17,9 +17,5 @@ Iref VDD IREF 50u
 * ANT port: 50 ohm behind the board's 100 pF
 Rport p 0 50
 Cboard p ANT 100p
-* the mixer input that LNA_OUT drives: sg13_lv_nmos gate W 16u L 0.13u behind 1 pF, biased through 20k
-XCmix LNA_OUT mg cap_cmim w=25.8u l=25.8u
-XRmix mg mb 0 rppd w=1u l=77u
-Vmb mb 0 0.5
-XMmix 0 mg 0 0 sg13_lv_nmos w=16u l=0.13u ng=4
+.include benches/mixer_load.sp
 .include benches/nodeset.sp
