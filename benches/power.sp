@@ -4,23 +4,8 @@ power: RX mode, power drawn from VDD and VDDH, from a settled transient after po
 * the circuit then settles for 19 us (ANT's bias 5 tau = 15 us, the drivers 2.6 us). power_mw = vdd * I(VDD) +
 * vddh * I(VDDH), averaged over the last 2 us (28 to 30 us), the reference current included (it is drawn from VDD).
 .include ip/switchguard.sp
-Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
-Vddh vddhs 0 PWL(0 0 10u {vddh})
-Rddh vddhs VDDH 0.1
-Vdd  vdds 0 PWL(0 0 10u 0 11u {vdd})
-Rdd  vdds VDD 0.1
-Vsel sel 0 PWL(0 0 10u 0 11u {vdd})
-Rsel sel RX_SEL 1k
-Vt3 t3s 0 PWL(0 0 10u 0 11u {vdd})
-Rt3 t3s T3 1k
-Rt2 T2 0 1k
-Rt1 T1 0 1k
-Rt0 T0 0 1k
-Iref VDD IREF 50u
-Rport p 0 50
-Cboard p ANT 100p
-Rtx TXIN 0 50
-.include benches/mixer_load.sp
+.param tvdd=10u
+.include benches/powerup_fixture.sp
 .control
 save i(vdd) i(vddh) v(vdds) v(vddhs)
 tran 10n 30u 0 50n

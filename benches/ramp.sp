@@ -3,24 +3,8 @@ ramp: VDDH ramps 0 -> vddh in 10 us with VDD held low, then VDD ramps in 1 us; R
 * Also (finding F6): the four switch gates (behind their gate resistors) and VDDH's current at the end of the VDDH
 * ramp and 2 us later, before VDD rises, and the gates once VDD is up (RX: series RX on, shunt RX off).
 .include ip/switchguard.sp
-.param rxsel=1
-Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
-Vddh vddhs 0 PWL(0 0 10u {vddh})
-Rddh vddhs VDDH 0.1
-Vdd  vdds 0 PWL(0 0 14u 0 15u {vdd})
-Rdd  vdds VDD 0.1
-Vsel sel 0 PWL(0 0 14u 0 15u {vdd})
-Rsel sel RX_SEL 1k
-Vt3 t3s 0 PWL(0 0 14u 0 15u {vdd})
-Rt3 t3s T3 1k
-Rt2 T2 0 1k
-Rt1 T1 0 1k
-Rt0 T0 0 1k
-Iref VDD IREF 50u
-Rport p 0 50
-Cboard p ANT 100p
-Rtx TXIN 0 50
-.include benches/mixer_load.sp
+.param tvdd=14u
+.include benches/powerup_fixture.sp
 .control
 save v(xdut.xclamp.gate) v(xdut.xsw.grs) v(xdut.xsw.grh) v(xdut.xsw.gts) v(xdut.xsw.gth) i(vddh) v(vddh)
 tran 5n 25u 0 20n

@@ -17,7 +17,6 @@ tx: TX mode, 8 dBm at TXIN, figures taken with ANT's DC level settled under the 
 .include ip/switchguard.sp
 .param rxsel=0 ipre=0
 .include benches/tx_fixture.sp
-.param per=4.0983607e-10 tg={per/32}
 Vent envt 0 PWL(0 0 1n 1 100u 1)
 Btx st 0 V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
 Rtx st TXIN 50

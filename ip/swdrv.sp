@@ -21,9 +21,9 @@
 * The RX series channel turns on through 400k: with the switch's 1.0 mm series (3 pF of gate with its gate-source
 * capacitor) and 2.4 mm shunt (5.5 pF) as loads, 200k left the TX->RX margin at +16 ns read at 0.7 V but -11 ns read
 * at 0.4 V at ff_hot (drv bench): the series crossed the lowest threshold before the shunt had fallen below it.
-* Now (drv bench, the switch itself as load, tt / ff_hot / ss_cold): RX->TX margin 157 / 156 / 167 ns at 0.7 V and
-* 74 / 78 / 90 ns at 0.4 V; TX->RX 98 / 60 / 147 ns at 0.7 V and 48 / 20 / 75 ns at 0.4 V. Cost: full turn-on (90 %)
-* in 2.4 to 2.6 us (RX shunt) and 2.1 to 2.3 us (RX series).
+* Now (signoff run, drv bench with the switch itself as load, rows bbm_rx_to_tx and bbm_tx_to_rx): read at 0.4 V,
+* RX->TX 71 ns at tt and 57 ns at worst (ff_cold), TX->RX 40 ns at tt and 15.6 ns at worst (ff_hot). Cost: full
+* turn-on (90 %) in 2.4 to 2.6 us (RX shunt) and 2.1 to 2.3 us (RX series) (drv bench, tt, ff_hot, ss_cold).
 * Static VDDH current (bench): 0.01 to 0.02 uA with VDD low; 2.1 to 2.3 uA with VDD up (the detector pull-up).
 .subckt swdrv EN_RXSER EN_RXSH EN_TXSER EN_TXSH G_RXSER G_RXSH G_TXSER G_TXSH VDD VDDH VSS
 * VDD-present detector (PDN high = VDD missing)
