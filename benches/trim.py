@@ -15,9 +15,10 @@ SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED).
 import math
 import os
 import random
-import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from spicerun import parse_figures, run  # noqa: E402
 
 TARGET_A = 5.0e-3        # the LNA's design current (architecture section 4: 5.0 mA from VDD)
 IREF_A = 50e-6           # bench reference current, flat in temperature
@@ -52,30 +53,6 @@ def err_pct(current, target):
     return abs(current - target) / target * 100.0
 
 
-_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
-def parse_figures(text, names):
-    """Read 'name = number' lines for each wanted name (last one wins); missing or garbled -> ValueError."""
-    found = {}
-    for line in text.splitlines():
-        m = _LINE.match(line)
-        if m and m.group(1).lower() in names:
-            found[m.group(1).lower()] = m.group(2)
-    out = {}
-    for n in names:
-        if n not in found:
-            raise ValueError(f"missing figure {n}")
-        try:
-            v = float(found[n])
-        except ValueError:
-            raise ValueError(f"garbled figure {n} = {found[n]!r}") from None
-        if not math.isfinite(v):
-            raise ValueError(f"garbled figure {n} = {found[n]!r}")
-        out[n] = v
-    return out
-
-
 def deck(header, netlist, iref, points):
     """ngspice deck: lna + bias at DC; points = [(tag, code, temp_c, vdd_v)], each printed as 'tag = I_lna'."""
     lines = [
@@ -107,23 +84,6 @@ def deck(header, netlist, iref, points):
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def run(workdir, name, text):
-    """Run one ngspice deck in workdir; its log must hold no error line."""
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as f:
-        f.write(text)
-    p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True, timeout=600)
-    log = p.stdout + p.stderr
-    with open(os.path.join(workdir, name + ".log"), "w") as f:
-        f.write(log)
-    if p.returncode != 0:
-        raise RuntimeError(f"ngspice {name}: exit {p.returncode}")
-    bad = [l for l in log.splitlines() if re.match(r"^\s*(error|fatal)", l, re.I)]
-    if bad:
-        raise RuntimeError(f"ngspice {name}: {bad[0]}")
-    return log
 
 
 def main():
