@@ -1,101 +1,127 @@
-tx: TX mode, 8 dBm at TXIN, figures taken with ANT's DC level settled under the tone
-* ANT sits on VB through 10k and the board's 100 pF: any rectified current (the off RX series, whose gate follows
-* ANT's swing) moves its DC level with a time constant of microseconds, far longer than a tone run can hold. So
-* (second review, case 2) the first run, from the operating point, fits a line to ANT's 10-period averages from
-* 20 to 77 ns into the tone: its slope D0 gives the rectified current I = C D0, with C = 134 pF on ANT's DC node
-* (the board's 100 pF, the 32 pF TXIN block through the on TX series, the switch and pad). A second run starts from
-* an operating point with that current injected into ANT by a bench source that switches off at 0.5 ns, as the
-* tone starts: its DC levels (ANT, and VB, into which the same current flows) are those that the tone's own
-* rectified current holds once settled. It gives the figures, and prints its residual drift of ANT in mV/us (0
-* when settled), and those of ESDBUS and of the clamp detector's VDET.
-* il_db  = 10 log10 (P_avail / P_ant), P_avail = 8 dBm, P_ant = A^2/(2*50) with A the 2.44 GHz amplitude across
-*          the ANT port resistor, over 140 periods from 20 ns into the tone.
-* iso_db = 20 log10 (0.7944 V incident at TXIN / A_rxn), A_rxn the 2.44 GHz amplitude at RXN (the LNA input).
-* clamp_gate_v  = the clamp gate's peak; trig_margin_v = least of v(ESDBUS) - v(ANT) (trigger diode reverse bias).
-* Also: the off RX series' peak gate-source voltage, ANT's trough and its settled DC level.
-* Steps: at most 1/32 of a period (tran's maximum step), which reads a tone's amplitude within 0.005 dB.
+tx: TX mode, 8 dBm at TXIN, read with ANT's DC level settled under the tone
+*-------------------------------------------------------------------------------
+* tx.sp  TX loss, isolation and ESD margins under the TX tone
+*-------------------------------------------------------------------------------
 .include ip/switchguard.sp
-.param rxsel=0 ipre=0
-.include benches/tx_fixture.sp
-Vent envt 0 PWL(0 0 1n 1 100u 1)
-Btx st 0 V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
-Rtx st TXIN 50
-* preset: the settled rectified current, on during the operating point only
-Ipre 0 ANT PWL(0 {ipre} 0.5n {ipre} 0.6n 0)
+.param rxsel=0 ipre=0 rant=50
+.include benches/fixture.sp
+
+*--- TX port, 8 dBm available ---------------------------------------------------------
+Vent   envt  0     PWL(0 0 1n 1 100u 1)
+Btx    st    0     V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
+Rtx    st    TXIN  50
+
+*--- Antenna port ----------------------------------------------------------------------
+Rport  p     0     {rant}
+Cboard p     ANT   100p
+
+*--- Preset of the rectified current ------------------------------------------------
+* Any current that the tone rectifies moves ANT's DC level with a time constant
+* of microseconds, far beyond a tone run. Ipre injects it during the operating
+* point only, so the run starts where that current holds ANT once settled.
+Ipre   0     ANT   PWL(0 {ipre} 0.5n {ipre} 0.6n 0)
+
+* The drift is read from 0.1 mV changes of ten-period means. The default step
+* control left glitches of up to 1 mV in those means, so it is tightened.
+.options trtol=1 reltol=1e-5
+
 .control
 save v(ant) v(p) v(xdut.rxn) v(xdut.esdbus) v(xdut.xclamp.vdet) v(xdut.xclamp.gate) v(xdut.xsw.grs) v(xdut.xsw.vb)
 op
 let vb0 = v(xdut.xsw.vb)
 set vb0 = "$&vb0"
-foreach run 0 1
-  if $run = 1
-    alterparam ipre = $ip1
-    reset
-  end
-  tran 0.1n 78n 0 12.8p
-* least-squares slope of 14 ten-period averages (4.098 ns each) from 20 ns: ANT, ESDBUS, VDET
-  let sx = 0
-  let sxx = 0
-  let sa = 0
-  let sxa = 0
-  let sb = 0
-  let sxb = 0
-  let sd = 0
-  let sxd = 0
-  let k = 0
-  while k < 14
-    let ta = 20n + k*4.0983607n
-    let tb = ta + 4.0983607n
-    set ta = "$&ta"
-    set tb = "$&tb"
-    meas tran ma avg v(ant) from=$ta to=$tb
-    meas tran mb avg v(xdut.esdbus) from=$ta to=$tb
-    meas tran md avg v(xdut.xclamp.vdet) from=$ta to=$tb
-    let sx = sx + k
-    let sxx = sxx + k*k
-    let sa = sa + ma
-    let sxa = sxa + k*ma
-    let sb = sb + mb
-    let sxb = sxb + k*mb
-    let sd = sd + md
-    let sxd = sxd + k*md
-    let k = k + 1
-  end
-  let den = (14*sxx - sx*sx)*4.0983607n
-  let da = (14*sxa - sx*sa)/den
-  let db = (14*sxb - sx*sb)/den
-  let dd = (14*sxd - sx*sd)/den
-  if $run = 0
-    let ip1 = 134p*da
-    set ip1 = "$&ip1"
-    let dfirst = da*1e-3
-    set dfirst = "$&dfirst"
+
+* settle: drift of ANT, then the preset that cancels it, C dV/dt with the
+* 160 pF on ANT's DC node
+set ip = 0
+set settled = 0
+foreach run 0 1 2
+  if $settled = 0
+    if $run > 0
+      alterparam ipre = $ip
+      reset
+    end
+    tran 0.1n 148n 0 12.8p
+
+    * least-squares slopes of 31 ten-period means from 20 ns
+    let sx = 0
+    let sxx = 0
+    let sa = 0
+    let sxa = 0
+    let sb = 0
+    let sxb = 0
+    let sd = 0
+    let sxd = 0
+    let k = 0
+    while k < 31
+      let ta = 20n + k*4.0983607n
+      let tb = ta + 4.0983607n
+      set ta = "$&ta"
+      set tb = "$&tb"
+      meas tran ma avg v(ant) from=$ta to=$tb
+      meas tran mb avg v(xdut.esdbus) from=$ta to=$tb
+      meas tran md avg v(xdut.xclamp.vdet) from=$ta to=$tb
+      let sx = sx + k
+      let sxx = sxx + k*k
+      let sa = sa + ma
+      let sxa = sxa + k*ma
+      let sb = sb + mb
+      let sxb = sxb + k*mb
+      let sd = sd + md
+      let sxd = sxd + k*md
+      let k = k + 1
+    end
+    let den = (31*sxx - sx*sx)*4.0983607n
+    let da = (31*sxa - sx*sa)/den
+    let db = (31*sxb - sx*sb)/den
+    let dd = (31*sxd - sx*sd)/den
+    echo "tx: run $run preset $ip drift $&da"
+    if $run = 0
+      let dfirst = da*1e-3
+      set dfirst = "$&dfirst"
+    end
+
+    if abs(da) < 1000
+      set settled = 1
+    else
+      let inext = $ip + 160p*da
+      set ip = "$&inext"
+    end
   end
 end
+if $settled = 0
+  echo "tx: ANT still drifts after three runs"
+end
+
+* 2.44 GHz amplitudes over 310 periods from 20 ns
 let w = 2*pi*2.44e9
 let pc = v(p)*cos(w*time)
 let ps = v(p)*sin(w*time)
-meas tran pa integ pc from=20n to=77.377n
-meas tran pb integ ps from=20n to=77.377n
-let ap = 2/57.377n*sqrt(pa^2+pb^2)
-let il = 10*log10(6.3096e-3/(ap^2/100))
+meas tran pa integ pc from=20n to=147.049n
+meas tran pb integ ps from=20n to=147.049n
+let ap = 2/127.049n*sqrt(pa^2+pb^2)
+let rr = @rport[resistance]
+let il = 10*log10(6.3096e-3/(ap^2/(2*rr)))
 let rc = v(xdut.rxn)*cos(w*time)
 let rs = v(xdut.rxn)*sin(w*time)
-meas tran ra integ rc from=20n to=77.377n
-meas tran rb integ rs from=20n to=77.377n
-let ar = 2/57.377n*sqrt(ra^2+rb^2)
+meas tran ra integ rc from=20n to=147.049n
+meas tran rb integ rs from=20n to=147.049n
+let ar = 2/127.049n*sqrt(ra^2+rb^2)
 let iso = 20*log10(0.7944/ar)
-meas tran cg max v(xdut.xclamp.gate) from=20n to=77.377n
+
+* peaks and margins
+meas tran cg max v(xdut.xclamp.gate) from=20n to=147.049n
 let mg = v(xdut.esdbus) - v(ant)
-meas tran tm min mg from=20n to=77.377n
+meas tran tm min mg from=20n to=147.049n
 let vgs = v(xdut.xsw.grs) - v(xdut.rxn)
-meas tran vgsmax max vgs from=20n to=77.377n
-meas tran trough min v(ant) from=20n to=77.377n
-meas tran antdc avg v(ant) from=20n to=77.377n
-let dant = da*1e-3
-let dbus = db*1e-3
-let ddet = dd*1e-3
-let ipua = $ip1*1e6
+meas tran vgsmax max vgs from=20n to=147.049n
+meas tran trough min v(ant) from=20n to=147.049n
+meas tran antdc avg v(ant) from=20n to=147.049n
+
+let dant = abs(da)*1e-3
+let dbus = abs(db)*1e-3
+let ddet = abs(dd)*1e-3
+let ipua = $ip*1e6
 echo "il_db = $&il"
 echo "iso_db = $&iso"
 echo "clamp_gate_v = $&cg"

@@ -16,7 +16,7 @@
 *   Rg = 5k >> 1/(w*Cg) = 1/(2*pi*2.44G*2.3p) = 28 ohm keeps every gate AC-floating (gate follows the channel).
 .subckt trsw ANT RXN TXIN G_RXSER G_RXSH G_TXSER G_TXSH ESDBUS ESD_N VDDH VSS
 * --- RX branch
-XMrxser ANT grs RXN VSS sg13_hv_nmos w=1000u l=0.45u ng=100 ; Ron ~2.0 ohm in RX; carries the zap saturated (F2)
+XMrxser ANT grs RXN VSS sg13_hv_nmos w=1100u l=0.45u ng=110 ; Ron ~2.0 ohm in RX; carries the zap saturated (F2)
 XMrxsh  RXN grh VSS VSS sg13_hv_nmos w=2400u l=0.45u ng=240 ; zap path RXN -> VSS in triode (F3); ~0.9 pF on RXN in RX
 XRgrs   G_RXSER grs VSS rppd w=1u l=19.2u                   ; Rg 5k: AC-floating gate, 2.3 pF + 0.5 pF -> tau 14 ns
 XCgs    grs RXN cap_cmim w=18.3u l=18.3u                    ; 0.5 pF gate-source: in TX the off series' floating gate
@@ -27,12 +27,12 @@ XCgs    grs RXN cap_cmim w=18.3u l=18.3u                    ; 0.5 pF gate-source
 *                                                             TX loss. In RX the gate follows the channel: no load.
 XRgrh   G_RXSH  grh VSS rppd w=1u l=19.2u                   ; Rg 5k, 5.5 pF -> tau 28 ns
 * --- TX branch
-XMtxser TXN gts ANT VSS sg13_hv_nmos w=1800u l=0.45u ng=180 ; Ron ~1.1 ohm: at tt its width is no lever (600u to 1400u
+XMtxser TXN gts ANT VSS sg13_hv_nmos w=2400u l=0.45u ng=240 ; Ron ~1.1 ohm: at tt its width is no lever (600u to 1400u
 *                                                             within 0.01 dB), at ss_hot it is: tx bench 1.65 / 1.56 /
 *                                                             1.53 / 1.51 dB at 0.6 / 1.0 / 1.4 / 2.0 mm (16 pF block);
 *                                                             its off junctions on ANT cost RX NF in RX (rx at tt:
 *                                                             3.09 / 3.29 / 3.43 dB at 0.6 / 1.4 / 2.0 mm)
-XMtxsh  TXN gth VB  VSS sg13_hv_nmos w=100u l=0.45u ng=10   ; ~20 ohm from TXN to the decoupled VB in RX (F4)
+XMtxsh  TXN gth VB  VSS sg13_hv_nmos w=60u l=0.45u ng=6   ; ~20 ohm from TXN to the decoupled VB in RX (F4)
 XRgts   G_TXSER gts VSS rppd w=1u l=19.2u                   ; Rg 5k, 4.1 pF -> tau 21 ns
 XRgth   G_TXSH  gth VSS rppd w=1u l=19.2u                   ; Rg 5k
 XCtx    TXIN TXN cap_cmim w=73u l=73u m=4                   ; TXIN DC block 32 pF (F4): 4 pF cost 0.35 dB of TX loss
@@ -45,7 +45,7 @@ XCtx    TXIN TXN cap_cmim w=73u l=73u m=4                   ; TXIN DC block 32 p
 *     and the 32 pF TX block), charged through the feed and the divider's Thevenin resistance: 10k + 14k gives
 *     tau = 2.6 us in RX and 3.2 us in TX (main bench: ANT's level in each window). The plan's 230k/100k divider and 20k feed gave 11 us: ANT was still at 0.80 V 12 us after
 *     power-up (main bench, tt).
-XRvbt   VDDH VB VSS rhigh w=0.5u l=14.2u                    ; 46k top of the VB divider
+XRvbt   VDDH VB VSS rhigh w=0.5u l=11.1u                    ; 36k top of the VB divider: VB 1.07 V at VDDH 3.0 V
 XRvbb   VB VSS VSS rhigh w=0.5u l=6.2u                      ; 20k bottom of the VB divider
 XCvb    VB VSS cap_cmim w=58u l=58u m=2                     ; 10 pF: VB is AC ground for the on TX shunt (6.5 ohm)
 XRant   VB ANT VSS rppd w=1u l=38.5u                        ; 10k: ANT bias feed, 200 x 50 ohm: 0.02 dB of NF

@@ -104,6 +104,7 @@ def run_network(tmp_path, rload):
 def test_short_meets_js001(tmp_path):
     f = pulse_figures(*run_network(tmp_path, 0.01))
     assert 0.603 <= f["peak"] <= 0.737, f
+    assert f["peak"] == pytest.approx(0.670, rel=0.01), f      # the nominal peak, not only inside the window
     assert 2e-9 <= f["rise"] <= 10e-9, f
     assert 130e-9 <= f["decay"] <= 170e-9, f
     assert f["ringing"] < 0.15, f
