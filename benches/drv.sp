@@ -111,4 +111,12 @@ meas tran s4 when v(xsw.grs)=0.4 rise=1 from=25u
 let rxtx_margin_04_ns = (s2-s1)*1e9
 let txrx_margin_04_ns = (s4-s3)*1e9
 print rxtx_margin_04_ns txrx_margin_04_ns
+* the TX pair at 0.4 V: TX shunt off before TX series on, TX series off before TX shunt on
+meas tran s5 when v(xsw.gth)=0.4 fall=1 from=20u
+meas tran s6 when v(xsw.gts)=0.4 rise=1 from=20u
+meas tran s7 when v(xsw.gts)=0.4 fall=1 from=25u
+meas tran s8 when v(xsw.gth)=0.4 rise=1 from=25u
+let rxtx_tx_margin_04_ns = (s6-s5)*1e9
+let txrx_tx_margin_04_ns = (s8-s7)*1e9
+print rxtx_tx_margin_04_ns txrx_tx_margin_04_ns
 .endc

@@ -17,6 +17,10 @@ XMtxser  TXN      gts   ANT  VSS  sg13_hv_nmos  w=2400u  l=0.45u  ng=240  ; loss
 XMtxsh   TXN      gth   VB   VSS  sg13_hv_nmos  w=60u    l=0.45u  ng=6    ; 35 ohm to VB in RX
 XRgts    G_TXSER  gts   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
 XRgth    G_TXSH   gth   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
+* The 60u shunt's small gate charged through its 205k faster than the 2.4 mm
+* series gate discharged through 5k, so both were on for 20 ns at each TX to
+* RX change. A gate-source capacitor slows the shunt to the series' pace.
+XCgth    gth      VB    cap_cmim                w=45u    l=45u            ; 3 pF
 XCtx     TXIN     TXN   cap_cmim                w=73u    l=73u    m=4     ; 32 pF DC block
 
 *--- RF bias --------------------------------------------------------------------
