@@ -1,23 +1,14 @@
-drv: switch drivers and mode logic, break-before-make and VDD-low safe state
-* Block bench for swctl + swdrv. Each G_* drives its gate in the switch itself (ip/trsw.sp, behind its 5k Rg).
-* Real MOS gates, not the 4.2/2.8/1.3/0.2 pF estimates as cmim: below threshold a gate holds only a
-* fraction of its inversion charge, so a turning-on shunt crosses 0.7 V about twice as early as a linear
-* capacitor predicts (with cmim loads and Rup = 100k the RX->TX margin was 26 to 60 ns, with MOS loads 15 to 16 ns).
-* One transient:
-*   0 to 10 us   VDDH ramps 0 -> vddh (1 ohm source) with VDD held at 0 V; RX_SEL at 0 V
-*   15 us        VDD rises to vdd in 200 ns (1 ohm source), RX_SEL with it (100 ohm source): RX mode
-*   20 us        RX_SEL falls in 1 ns: RX -> TX;   25 us  RX_SEL rises in 1 ns: TX -> RX
-* Prints (times in ns from the RX_SEL edge, at the switch gate behind Rg; 0.7 V = threshold, 90 % = 0.9 vddh):
-*   *_off_ns: turning-off gate falls below 0.7 V;  *_on_ns: turning-on gate rises above 0.7 V
-*   rxtx_margin_ns, txrx_margin_ns = RX pair's t_on - t_off (break-before-make needs > 0); *_margin_04_ns: the
-*   same read at 0.4 V, below the lowest threshold of the five corners
-*   *_on90_ns: full turn-on;  *_off10_ns: gate below 0.1 vddh
-*   g_*_vddlow_v: the four gates at 14.9 us (VDDH up, VDD still 0); i_vddh_vddlow_ua: VDDH current then (mean)
-*   ser_ramp_max_v: highest series gate during the VDDH ramp; i_vddh_ramp_max_ua: peak VDDH current in it
-*   g_*_rx_v and i_vddh_rx_ua: gates and VDDH current at 19.9 us, VDD up, RX mode
-*   pu_margin_ns: at the VDD rise, RX series t_on(0.7 V) - RX shunt t_off(0.7 V) (> 0)
-*   vdd_detect_v: VDD when the VDD-present detector releases the safe state (PDN through vddh/2, on a 200 ns
-*   edge, so a little above its DC trip point); i_vddh_pu_max_ua: peak VDDH current while VDD rises
+drv: drivers and mode logic into the switch, break-before-make and safe state
+*-------------------------------------------------------------------------------
+* drv.sp  Drivers and mode logic with the switch as load
+*-------------------------------------------------------------------------------
+* VDDH ramps with VDD low (safe state), VDD comes up in RX at 15 us, RX to TX
+* at 20 us and back at 25 us. Crossings are read at the switch gates behind Rg,
+* at 0.7 V and at 0.4 V, the lowest threshold of the five corners. The loads are
+* the switch's own gates: below threshold a MOS gate holds only part of its
+* inversion charge, so a capacitor load would flatter the margins.
+
+*--- Supplies and mode ----------------------------------------------------------------
 Vvddh vddh_s 0 pwl(0 0 10u {vddh})
 Rvddh vddh_s VDDH 1
 Vvdd vdd_s 0 pwl(0 0 15u 0 15.2u {vdd})
@@ -26,8 +17,8 @@ Vsel sel_s 0 pwl(0 0 15u 0 15.2u {vdd} 20u {vdd} 20.001u 0 25u 0 25.001u {vdd})
 Rsel sel_s RX_SEL 100
 Xctl RX_SEL en_rs en_rh en_ts en_th VDD 0 swctl
 Xdrv en_rs en_rh en_ts en_th G_RXSER G_RXSH G_TXSER G_TXSH VDD VDDH 0 swdrv
-* gate loads: the switch itself (ip/trsw.sp: each gate behind its 5k Rg), ANT on a 50 ohm port behind the board's
-* 100 pF, TXIN on 50 ohm, the ESD bus fed from VDDH through 200k as in esd_trig, ESD_N tied to the bus (pull-ups off)
+
+*--- Switch as load, pull-ups off ---------------------------------------------------------
 Xsw ANT RXN TXIN G_RXSER G_RXSH G_TXSER G_TXSH ESDBUS ESDBUS VDDH 0 trsw
 Rbus VDDH ESDBUS 200k
 Cboard ANT p 100p
@@ -39,7 +30,7 @@ save v(xsw.grs) v(xsw.grh) v(xsw.gts) v(xsw.gth) i(Vvddh) v(VDDH) v(VDD) v(xdrv.
 tran 0.5n 30u 0 2n
 let ivddh = -i(Vvddh)
 let vh = v(VDDH)
-* VDDH up, VDD low (F6)
+* VDDH up, VDD low
 meas tran g_rxser_vddlow_v find v(xsw.grs) at=14.9u
 meas tran g_rxsh_vddlow_v find v(xsw.grh) at=14.9u
 meas tran g_txser_vddlow_v find v(xsw.gts) at=14.9u

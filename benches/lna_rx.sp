@@ -1,11 +1,11 @@
-lna_rx: block bench of the LNA and its bias at typical, fed through the real RX source path.
-* 50 ohm port (noise at 290 K: instance temp=-10.15 gives 290 K in ngspice 45) -> 100 pF board coupling -> pad
-* at ANT -> trsw in RX mode -> RXN -> lna -> LNA_OUT into the mixer input (sg13_lv_nmos gate W 16u L 0.13u behind
-* 1 pF, gate biased through 20k). bias feeds VBIAS/VCAS from IREF = 50 uA at the mid trim code 8 (TRIM3 high).
-* gain_db = 20 log10 |v(LNA_OUT)| / |v(incident)|, incident = half the port EMF (EMF ac 2, so incident = 1).
-* s11_db = 20 log10 |v(p) - incident| at the port's reference plane p, worst over 2.40 to 2.48 GHz.
-* nf_db  = 20 log10 (input-referred noise at the port EMF / sqrt(4 k 290 K 50 ohm)) at 2.44 GHz.
-* i_lna_ma = the LNA's own supply current (its VDD source); i_bias_ma = the bias block's VDD current.
+lna_rx: LNA and bias behind the switch in RX mode, at the corner
+*-------------------------------------------------------------------------------
+* lna_rx.sp  LNA block bench, gain, noise, match and currents
+*-------------------------------------------------------------------------------
+* The port EMF is 2, so the incident wave is 1. Noise is referred to the EMF,
+* with the port resistor at 290 K (instance temp -10.15 in ngspice 45).
+
+*--- Port and switch in RX mode ---------------------------------------------------
 Vp   src 0 dc 0 ac 2
 Rp   src p 50 temp=-10.15
 Cprt p ANT 100p
@@ -18,6 +18,8 @@ Vgts gts 0 0
 Vgth gth 0 {vddh}
 Rbus VDDH ESDBUS 100k
 Rtx  TXIN 0 50
+
+*--- LNA and bias on separate VDD sources ----------------------------------------------
 Vddl VDDL 0 {vdd}
 Vddb VDDB 0 {vdd}
 Iref 0 IREF 50u
@@ -27,11 +29,14 @@ Vt2  T2 0 0
 Vt3  T3 0 {vdd}
 Xb   IREF T0 T1 T2 T3 VBIAS VCAS VDDB 0 bias
 Xl   RXN LNA_OUT VBIAS VCAS VDDL 0 lna
+
+*--- Mixer input ------------------------------------------------------------------
 Cm   LNA_OUT mg 1p
 Rm   mg mb 20k
 Vmb  mb 0 0.45
 Xmix md mg 0 0 sg13_lv_nmos w=16u l=0.13u
 Vmd  md 0 0.6
+
 .control
 op
 let i_lna_ma = -i(Vddl)*1000
@@ -45,7 +50,8 @@ let s11 = db(v(p)-1)
 meas ac gain_db find gdb at=2.44G
 meas ac s11_db max s11 from=2.40G to=2.48G
 meas ac gain_min_band_db min gdb from=2.40G to=2.48G
-noise v(LNA_OUT) Vp lin 3 2.42G 2.46G   ; point 1 is 2.44 GHz
+* point 1 is 2.44 GHz
+noise v(LNA_OUT) Vp lin 3 2.42G 2.46G
 setplot noise1
 let nfs = 20*log10(inoise_spectrum/sqrt(4*1.380649e-23*290*50))
 let nf_db = nfs[1]

@@ -1,46 +1,40 @@
-main: the whole front end in one transient: power-up, RX, RX to TX, TX, TX to RX, RX
-* Both supplies start at 0 V and ramp in each permitted order (order 0: VDDH over 10 us, then VDD; order 1: VDD,
-* then VDDH over 10 us), RX_SEL high (it follows VDD, as from logic on the same rail). After 17 us of settling
-* (5 tau of ANT's bias, 24k x 134 pF = 3.2 us) an RX tone of -30 dBm available at ANT; RX_SEL falls; 17 us later
-* an 8 dBm tone at TXIN; RX_SEL rises; 17 us later the RX tone again (the drivers turn fully on in 2.6 us). Tone
-* windows are 70 ns; a PULSE grid puts a breakpoint every 1/8 period in the windows (which reads a known tone
-* within 0.02 dB of its AC value, tests/cases/tone_measure.sp), while the waits take long steps.
-* rx_gain_db = 20 log10 (A_out / 10 mV): A_out is LNA_OUT's 2.44 GHz Fourier amplitude over 80 periods from 30 ns
-*              into the window; 10 mV is the incident wave, half the port EMF of 20 mV.
-* tx_il_db   = 10 log10 (P_avail / P_ant): P_avail = 8 dBm, P_ant = A^2 / (2 * 50 ohm) with A the amplitude across
-*              ANT's 50 ohm port resistor.
-* Also printed: ANT's mean in each window and its least value between each change and the next window (finding
-* F8 and the second review's case 1), the LNA gate's peak after the TX-to-RX change, and VDD's current in RX.
+main: whole front end, power-up, RX, RX to TX, TX, TX to RX, RX
+*-------------------------------------------------------------------------------
+* main.sp  Whole front end through power-up and both mode changes
+*-------------------------------------------------------------------------------
+* Both supply orders are run. Each tone window is 70 ns, with a breakpoint every
+* eighth of a period, and each wait before a window is 17 us, five time
+* constants of ANT's bias. Gain is read against the incident wave (10 mV, half
+* the port EMF) and TX loss against 8 dBm available.
 .include ip/switchguard.sp
 .param order=0
 .param per=4.0983607e-10 tg={per/8}
 .param tup=13u tw1=30u tc1=30.1u tw2=47.1u tc2=47.2u tw3=64.2u tend=64.3u
-* supplies through 0.1 ohm of bench wiring, ramped from 0 V
+*--- Supplies, ramped from 0 V in the order set by order ------------------------------
 Vddh vddhs 0 PWL(0 0 {order*2u} 0 {order*2u+10u} {vddh})
 Rddh vddhs VDDH 0.1
 Vdd  vdds 0 PWL(0 0 {(1-order)*12u} 0 {(1-order)*12u+1u} {vdd})
 Rdd  vdds VDD 0.1
-* RX_SEL: high with VDD, low from tc1 to tc2 (2 ns edges), through 1k
+*--- RX_SEL high with VDD, low from tc1 to tc2 --------------------------------------------
 Vsel sel 0 PWL(0 0 {(1-order)*12u} 0 {(1-order)*12u+1u} {vdd} {tc1} {vdd} {tc1+2n} 0 {tc2} 0 {tc2+2n} {vdd})
 Rsel sel RX_SEL 1k
-* trim at the mid code 8 (TRIM3 high, with VDD)
+*--- Trim code 8 and reference ------------------------------------------------------------
 Vt3 t3s 0 PWL(0 0 {(1-order)*12u} 0 {(1-order)*12u+1u} {vdd})
 Rt3 t3s T3 1k
 Rt2 T2 0 1k
 Rt1 T1 0 1k
 Rt0 T0 0 1k
-* reference current from the VDD rail
 Iref VDD IREF 50u
-* ANT port: 50 ohm, the board's 100 pF; RX tone in windows 1 and 3 (1 ns envelope edges)
+*--- Antenna port, RX tone in windows 1 and 3 ------------------------------------------------
 Venr envr 0 PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+69n} 1 {tw1+70n} 0 {tw3} 0 {tw3+1n} 1 {tw3+69n} 1 {tw3+70n} 0)
 Bant s 0 V = v(envr) * 0.02 * sin(2*pi*2.44e9*time)
 Rport s p 50
 Cboard p ANT 100p
-* TXIN port: 50 ohm, 8 dBm available (EMF 1.5887 V peak) in window 2
+*--- TX port, 8 dBm available in window 2 ------------------------------------------------------
 Vent envt 0 PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+69n} 1 {tw2+70n} 0)
 Btx st 0 V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
 Rtx st TXIN 50
-* time grid: 32 points a period in each tone window
+*--- Time grid in the tone windows -------------------------------------------------------------
 Vg1 g1 0 PULSE(0 1m {tw1} {tg} {tg} {tg} {4*tg} 342)
 Vg2 g2 0 PULSE(0 1m {tw2} {tg} {tg} {tg} {4*tg} 342)
 Vg3 g3 0 PULSE(0 1m {tw3} {tg} {tg} {tg} {4*tg} 342)

@@ -1,15 +1,20 @@
-ramp: VDDH ramps 0 -> vddh in 10 us with VDD held low, then VDD ramps in 1 us; RX_SEL high with VDD
-* clamp_gate_v = the VDDH clamp gate's peak over the whole run (the clamp must stay off on a 10 us ramp).
-* Also (finding F6): the four switch gates (behind their gate resistors) and VDDH's current at the end of the VDDH
-* ramp and 2 us later, before VDD rises, and the gates once VDD is up (RX: series RX on, shunt RX off).
+ramp: VDDH ramps over 10 us with VDD low, then VDD comes up in RX
+*-------------------------------------------------------------------------------
+* ramp.sp  Clamp gate and switch gates through power-up
+*-------------------------------------------------------------------------------
 .include ip/switchguard.sp
 .param tvdd=14u
 .include benches/powerup_fixture.sp
+
 .control
 save v(xdut.xclamp.gate) v(xdut.xsw.grs) v(xdut.xsw.grh) v(xdut.xsw.gts) v(xdut.xsw.gth) i(vddh) v(vddh)
 tran 5n 25u 0 20n
+
+* clamp gate over the whole run
 meas tran cg max v(xdut.xclamp.gate)
 echo "clamp_gate_v = $&cg"
+
+* safe state: VDDH up, VDD still low
 meas tran grs10 find v(xdut.xsw.grs) at=10u
 meas tran grh10 find v(xdut.xsw.grh) at=10u
 meas tran gts10 find v(xdut.xsw.gts) at=10u
@@ -24,6 +29,8 @@ let ih = -i(vddh)*1e6
 meas tran ih10 avg ih from=9.5u to=10u
 meas tran ih12 avg ih from=12u to=14u
 meas tran ihpk max ih from=0 to=14u
+
+* RX once VDD is up
 meas tran grs25 find v(xdut.xsw.grs) at=25u
 meas tran grh25 find v(xdut.xsw.grh) at=25u
 meas tran gts25 find v(xdut.xsw.gts) at=25u
