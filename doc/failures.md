@@ -3,8 +3,8 @@
 Each failure met while building SwitchGuard: what failed, the cause, the fix, and the run that showed it. All runs
 are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line says otherwise.
 
-## 1. TX loss of the plan's first-cut switch: 1.83 dB at tt
-- What: the switch as first sized in the architecture (TX series 0.6 mm, TXIN DC block 4 pF) lost 1.83 dB from
+## 1. TX loss of the first-cut switch: 1.83 dB at tt
+- What: the switch as first sized (TX series 0.6 mm, TXIN DC block 4 pF) lost 1.83 dB from
   TXIN to ANT at 2.44 GHz, typical corner, against a limit of 1.5 dB.
 - Cause: ANT and TXN carry about 2 pF of shunt capacitance (the off 2 mm RX series, the on TX series' own
   junctions, the pads), and the 4 pF block's -j16 ohm in series with it added 0.35 dB. The TX series' width is
@@ -13,17 +13,16 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
   1.01 dB: the junction capacitances, not the channel resistance, set the loss.
 - Fix: a 16 pF DC block (two 73u x 73u cmim): 1.47 dB at tt (small-signal). The remaining margin is thin; the
   RX series width (set by the zap current, finding F2) is the next lever.
-- Run: AC runs of trsw alone between two 50 ohm ports, TX mode, tt (hand decks in the lead's scratch folder,
-  not kept); the figure of record is the tx bench's.
+- Run: AC runs of trsw alone between two 50 ohm ports, TX mode, tt (scratch decks, not kept); the figure of record is the tx bench's.
 
 ## 2. Break-before-make with turn-on through Rg + 3 Rg
 - What: switching RX to TX, the RX shunt turning on through 20k would reach 0.7 V at 13 ns while the RX series,
   turning off through 5k from 3.3 V, reaches 0.7 V only at 33 ns: both conduct for about 20 ns and discharge the
-  antenna's bias (the second review of the plan, case 1, a hand estimate).
+  antenna's bias (design review, case 1, a hand estimate).
 - Cause: the turn-on/turn-off resistance ratio is too small for the gate-capacitance ratio and for the shape of
   the two exponentials (the turning-off gate must fall all the way to threshold, the turning-on one only rise to it).
 - Fix: see failure 3 (Rup = 40 Rg in each driver's PMOS leg).
-- Run: hand estimate of the review; the drv bench then measured the fix.
+- Run: hand estimate; the drv bench then measured the fix.
 
 ## 3. Turn-on through 20 Rg was still too thin with real gate loads
 - What: with Rup = 100k (20 Rg) the RX-to-TX break-before-make margin was 40 ns at tt with linear cmim loads, but
@@ -41,7 +40,7 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
 - Cause: while VDET is below threshold the detector's inverters are off, so the 2 mm clamp's drain overlap
   capacitance pulled its floating gate up with VDDH.
 - Fix: 100k rppd from the clamp gate to VSS: 17 mV on a 10 us ramp.
-- Run: a ramp deck of the clamp block at the five corners (helper's scratch deck, not kept); now the ramp bench
+- Run: a ramp deck of the clamp block at the five corners (scratch deck, not kept); now the ramp bench
   (`make bench BENCH=ramp`).
 
 ## 5. ANT spiked in the first nanosecond of a zap
@@ -77,16 +76,16 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
   1/10 the current): worst 3.44 % at ff_hot, met at all five corners with 20 samples.
 - Run: trim bench, 20 samples at each corner (`signoff sim` with a block configuration of bias and lna).
 
-## 10. Trim step 2.39 % after that fix (limit of the plan: 2.3 %)
+## 10. Trim step 2.39 % after that fix (budget 2.3 %)
 - Cause: the fixed replica-current subtraction makes the LNA current move 1.05 x the DAC's own step.
 - Fix: base 38.5 units and the PMOS output mirror at 9.75 x: 2.28 % a step, codes 0 and 15 at -17.2 % and +17.0 %
-  of the 5.0 mA target. Run: DC runs of bias and lna at tt (helper's scratch decks, not kept).
+  of the 5.0 mA target. Run: DC runs of bias and lna at tt (scratch decks, not kept).
 
 ## 11. The off RX series rectified the TX tone: ANT's DC level fell below 0 V at ff_hot
 - What: in TX the off RX series (drain ANT, source RXN at 0 V) has a gate that floats through Rg and followed half
   of ANT's swing: 0.31 V of Vgs at the crest. At ff_hot, with its low threshold, it drew 28 uA on average from
   ANT: the tx bench's first run measured ANT falling at 236 mV/us, and the settled level would be below 0 V, so
-  the troughs forward-bias drain junctions (the second review's case 2 had predicted tens of uA).
+  the troughs forward-bias drain junctions (design review, case 2, had predicted tens of uA).
 - Fix: a gate-source capacitor (0.7 pF on the 1.0 mm series) that divides the coupled swing: Vgs peak 0.14 V,
   1.5 uA, ANT's trough 0.40 V at ff_hot. It costs TX loss (the off series' capacitance grows), which the
   narrower series (failure 12) paid back.
@@ -118,7 +117,7 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
   operating point at ss_cold found the same dead state (-38.8 dB, NF 48.7 dB).
 - Cause: the bias loop had a second, zero-current state. With no current in its PMOS mirror, the cascode gate VCN
   sits at 0 V, every NMOS cascode is off, IREF cannot flow into the mirror, and nothing starts it; a mode change
-  only kicked it by coupling (the second review's case 3 had asked for exactly this run).
+  only kicked it by coupling (design review, case 3, had asked for this run).
 - Fix: a start-up in the bias block: while VCN is low a weak PMOS holds a node high that turns on an NMOS pulling
   the PMOS mirror's gate down; once VCN is up the node is held at VSS and the start-up is off.
 - Run: main bench at ss_cold, before and after (21.4 dB after power-up in both orders, 5.69 mA from VDD).
@@ -140,10 +139,65 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
 - Run: drv bench at tt, ff_hot and ss_cold.
 
 ## 18. TX loss at ss_hot: 1.65 dB (limit 1.5 dB)
-- What: with the TX series at the plan's 0.6 mm the tx bench gave 1.65 dB at ss_hot, and the main bench 1.67 dB,
+- What: with the TX series at its first-cut 0.6 mm the tx bench gave 1.65 dB at ss_hot, and the main bench 1.67 dB,
   while the other four corners met.
 - Cause: at ss_hot the TX series' on-resistance grows by about half and becomes the lever that it is not at tt.
 - Fix: TX series 1.8 mm, TXIN DC block 32 pF, and the RX series' gate-source capacitor cut from 0.7 to 0.5 pF
   (2.0 uA of rectified current at ff_hot, ANT's trough still 0.39 V there): 1.46 dB at ss_hot. Cost: the off TX
   series' junctions on ANT add 0.3 dB of RX noise figure at tt (3.38 dB).
 - Run: tx bench at ss_hot for 0.6, 1.0, 1.4, 1.6 and 2.0 mm with 16 to 32 pF; rx at tt and ss_hot; tx at ff_hot.
+
+## 19. No operating point at ss, -40 C, VDDH 3.6 V, and unsettled ones elsewhere
+- What: at that crossing rx found no operating point at all (NaN), and at ss_cold the tx bench's operating point
+  came from ngspice's transient fallback, with ESDBUS at 2.78 V instead of VDDH.
+- Cause: the bias block's cascode gate was made from its own PMOS mirror, a positive loop with a second, dead state.
+  That loop defeated gmin stepping (the bias alone failed it at every temperature below 125 C), and the drivers'
+  latches defeated source stepping. With both homotopies failing, the 10 us transient fallback left the slow nodes
+  (ESDBUS behind 200k, ANT behind 24k) short of their levels, or failed outright. With the bias's cascode gate or its
+  PMOS gate held by a source, gmin stepping converged.
+- Fix: the cascode gates sit on IREF itself, with Rcas (2.3k) between IREF and the mirror gate, which removes the loop
+  and the dead state. The start-up circuit and the operating-point guesses (.nodeset) are gone. Every corner and
+  crossing now converges by gmin stepping with ESDBUS at VDDH.
+- Run: rx at the five corners at VDDH 3.0 and 3.6 V without guesses; scratch decks of the bias alone at ss_cold;
+  main at ss_cold (VDD current after power-up in both orders 5.67 mA).
+
+## 20. The tx bench could not resolve a drift of 2 mV/us
+- What: once the antenna coil was in, the residual drift of ANT jumped between -8 and +8 mV/us from one preset to the
+  next, and the preset search diverged.
+- Cause: the ten-period means of ANT carried glitches of up to 1 mV from the step control, about the whole change
+  that a 2 mV/us drift makes over 57 ns.
+- Fix: truncation tolerance 1 and reltol 1e-5 in the tx deck, a 148 ns run read over 31 windows, and a preset that
+  steps by C dV/dt with the 160 pF of ANT's DC node instead of a secant.
+- Run: tx at ss_hot and ss_cold with 50 and 100 ohm antennas (scratch decks of one run with each option).
+
+## 21. TX loss 1.49 dB at ss_hot with the metal resistance estimates (margin target 1.4 dB)
+- What: with 0.1 ohm on each side of the TX path the tx bench gave 1.49 dB at ss_hot.
+- Cause: most of it is the TX series itself. A 1 ohm resistor in its place gives 0.52 dB, and the device with its body
+  on its source 0.63 dB: the channel's coupling to the grounded substrate dissipates about 1 dB, and its width is no
+  lever (1.2 to 2.4 mm within 0.06 dB). The pads cost 0.1 dB and the off RX series 0.3 dB.
+- Fix: a 10 nH coil behind a 20 pF block from ANT to VSS, outside the core, which resonates the off switch capacitance
+  on ANT in both modes; the TX series at 2.4 mm, where the loss stops falling with the coil in; the TX shunt at 60u.
+  1.389 dB at ss_hot with the estimates; the coil also took RX noise figure at ss_hot from 4.47 to 4.26 dB.
+- Run: small-signal TX loss of scratch copies of the tx deck at ss_hot over coils at ANT and TXIN and the switch's
+  widths; then tx and rx at ss_hot.
+
+## 22. ANT peaked at 5.77 V at ss_hot with the estimates and a nominal tester (margin target 5.6 V)
+- What: hbm at ss_hot with 0.67 A into a short and 0.5 ohm of metal in the zap path.
+- Cause: the RX series carries the zap saturated, and each ohm of metal adds 0.39 V at ANT.
+- Fix: the zap path planned in the top metals (0.05 ohm pad to switch, 0.15 ohm from the RX series through the RX
+  shunt to the VSS pad), and the RX series at 1.1 mm: 5.34 V at ss_hot, 5.64 V at the JS-001 upper bound (0.733 A).
+- Run: hbm at ss_hot with vzap 1000 and 1100.
+
+## 23. VB under 1.0 V at VDDH 3.0 V
+- What: VB was VDDH x 20k / 66k, 0.91 V at 3.0 V, and a 2:1 antenna mismatch puts the 8 dBm tone's peak at 1.06 V.
+- Fix: a 36k / 20k divider, 1.07 V at 3.0 V. ANT's settled trough into 100 ohm is 0.04 V at ff, 125 C, 1.08 V,
+  3.0 V and 0.21 V at ss_cold.
+- Run: tx with rant 100 at ss_cold and at ff_hot with VDD 1.08 V and VDDH 3.0 V.
+
+## 24. The TX pair overlapped at each TX-to-RX change
+- What: the TX shunt's gate passed 0.4 V 28 to 34 ns before the TX series' gate fell below it.
+- Cause: the small shunt's gate charges through its 205k far faster than the 2.4 mm series' gate discharges through
+  5k.
+- Fix: a 3 pF gate-to-VB capacitor on the TX shunt: +28 ns at ff_cold, +76 ns at ss_hot, read at 0.4 V. Two rows now
+  hold the TX pair's margins as well as the RX pair's.
+- Run: the drivers' block bench (swdrv_bbm) on the drawn drivers, then drv at ff_cold and ss_hot.
