@@ -1,7 +1,11 @@
-# SwitchGuard: the commands a user runs.
-#   make sim    the whole circuit at typical: every bench once at the tt corner, figures printed
-#   make test   what CI runs: the project's own tests, then signoff run on each configuration in signoff/
-#   make bench BENCH=rx CORNER=ss_hot    one bench at one corner, while designing
+#-------------------------------------------------------------------------------
+# Makefile  SwitchGuard build, simulation and sign-off
+#-------------------------------------------------------------------------------
+# make sim        every bench once at tt, with one table of figures
+# make test       what CI runs: tests, layouts, signoff run on each configuration
+# make layout     every drawn block's GDS from its Magic script
+# make crossings  each block's shortest bench at the crossings (outside CI)
+# make bench BENCH=tx CORNER=ss_hot
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BLOCKS  := trsw esd_trig clamp swdrv
@@ -9,17 +13,23 @@ LAYOUTS := $(wildcard $(BLOCKS:%=layout/%.tcl))
 GDS     := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := rx stab tx hbm leak ramp power main trim
+BENCHES := rx stab loop tx hbm leak ramp power main trim drv lna_rx
+CROSSINGS := ss_cold_high,ff_hot_low,ss_best_passives,ff_worst_passives
+CROSS_WHOLE := rx stab lna_rx loop drv hbm leak ramp trim tx main
 BENCH   ?= rx
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: sim test unit signoff bench layout clean
+.PHONY: sim test deps unit signoff bench layout layout-png crossings clean
 
 sim:
-	@for b in $(BENCHES); do signoff sim signoff/switchguard.toml $$b --corner tt || exit 1; done
+	signoff sim signoff/switchguard.toml $(BENCHES) --corner tt --out build/sim
+	@cat build/sim/spec/table.md
 
-test: unit layout signoff
+test: deps unit layout signoff
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +40,17 @@ signoff:
 bench:
 	signoff sim signoff/switchguard.toml $(BENCH) --corner $(CORNER)
 
+crossings: layout
+	signoff sim crossings/switchguard.toml $(CROSS_WHOLE) --corner $(CROSSINGS) --out build/crossings/switchguard
+	signoff sim crossings/esd_trig.toml esd_trig_fire esd_trig_hold --corner $(CROSSINGS) --out build/crossings/esd_trig
+	signoff sim crossings/swdrv.toml bbm --corner $(CROSSINGS) --out build/crossings/swdrv
+	signoff sim crossings/clamp.toml zap --corner $(CROSSINGS) --out build/crossings/clamp
+	signoff sim crossings/trsw.toml loss --corner $(CROSSINGS) --out build/crossings/trsw
+
 layout: $(GDS)
+
+layout-png: layout
+	@for b in $(LAYOUTS:layout/%.tcl=%); do $(PYTHON) layout/render.py build/layout/$$b.gds doc/layout_$$b.png || exit 1; done
 
 # Magic writes the raw GDS in a folder of its own; extblock.py adds what Magic leaves out
 build/layout/%.gds: layout/%.tcl layout/extblock.py

@@ -17,7 +17,7 @@ Cvddh   VDDH 0 200p                                       ; VDDH rail, floating
 * unpowered drivers, taken as VSS.
 XMpurs  grs ESD_N ESDBUS ESDBUS sg13_hv_pmos w=300u l=0.45u ng=30
 XMpurh  grh ESD_N ESDBUS ESDBUS sg13_hv_pmos w=300u l=0.45u ng=30
-XMrxser ANT grs RXN 0 sg13_hv_nmos w=1000u l=0.45u ng=100
+XMrxser ANT grs RXN 0 sg13_hv_nmos w=1100u l=0.45u ng=110
 XMrxsh  RXN grh 0 0 sg13_hv_nmos w=2400u l=0.45u ng=240
 Cgs     grs RXN 0.5p
 Rgrs    grs 0 5k
