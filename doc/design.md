@@ -1,0 +1,135 @@
+# SwitchGuard design notes
+
+These notes hold the reasoning behind the sizes in `ip/`, which the netlists keep only as short labels. Figures are
+from the schematic unless a line says extracted, and each names its run: a bench and corner (for example "tx,
+ss_hot") is `signoff sim signoff/switchguard.toml BENCH --corner CORNER`; "hand" is an estimate from the kit's model
+cards or lone-device runs that were not kept.
+
+## 1. Switch
+
+The switch is a series-shunt pair on each side in sg13_hv (L 0.45 um). ANT and TXN sit at VB, 1.07 V at VDDH 3.0 V
+(a 36k / 20k rhigh divider, 57 uA), so that the 8 dBm tone (0.79 V peak, 1.06 V into a 2:1 mismatch) never takes a
+drain below VSS. RXN sits at VB in RX and at 0 V in TX, because the RX shunt's source must be VSS for the zap.
+
+Every gate is fed through 5k. At 2.44 GHz that is far above the 28 ohm of a 2.3 pF gate, so each gate follows its
+channel and the on switches stay linear under the tone. The hand figures for sg13_hv_nmos at L 0.45 um are
+Ron x W of 2.0 kohm um at VGS 2.3 V, 2.3 fF/um of gate when on, 0.39 fF/um of off drain capacitance and 0.35 mA/um
+of saturation current at VGS 2.5 V.
+
+The table below gives each device's reason.
+
+| Device | Size | Set by |
+|---|---|---|
+| RX series | 1.1 mm | the zap, which it carries saturated (its gate is at most ANT less a diode drop); 1.0 mm gave 5.57 V at ANT at ss_hot with the metal estimates, 1.1 mm gives 5.34 V (hbm, ss_hot) |
+| RX shunt | 2.4 mm | the zap in triode to VSS: RXN 0.64 V at the 0.67 A peak (hbm, ss_hot) |
+| TX series | 2.4 mm | TX loss: with the antenna coil in, the loss stops falling beyond 2.4 mm |
+| TX shunt | 60u | about 35 ohm from TXN to VB in RX; larger costs TX loss |
+| RX series gate-source | 0.5 pF | holds the off series' gate to RXN in TX; without it the gate followed ANT's swing by half and rectified enough to pull ANT below VSS at ff_hot |
+| TX shunt gate-to-VB | 3 pF | break-before-make on the TX pair (section 4) |
+| TXIN block | 32 pF | 4 pF cost 0.35 dB of TX loss against ANT's shunt capacitance |
+| ANT feed | 10k | 200 x 50 ohm, 0.02 dB of noise figure |
+| Pull-ups | 2 x 300u hv PMOS | lift both RX gates within nanoseconds of a zap |
+
+Most of the TX loss is the TX series itself. A 1 ohm resistor in its place gives 0.52 dB at ss_hot, the device with
+its body on its source 0.63 dB: the channel's coupling to the grounded substrate dissipates about 1 dB, and the
+device's width is no lever. A 10 nH coil (Q 12) behind a 20 pF block from ANT to VSS, outside the core, resonates
+the off switch capacitance on ANT in both modes. It takes about 0.1 dB off the TX loss and 0.2 dB off the RX noise
+figure at ss_hot (small-signal runs of scratch copies of the tx deck; rx, ss_hot).
+
+## 2. Trigger, ESD bus and detector
+
+During a positive ANT-to-VSS zap the trigger diode charges ESDBUS from ANT, and Cbus (10 pF) holds the bus up in the
+first nanoseconds while the detector's RC node is still low. The first inverter then drives its output to the bus
+and the second pulls ESD_N to VSS, which turns both pull-ups on. In operation Rbus (200k) holds ESDBUS at VDDH, above
+ANT's highest excursion, so the diode stays reverse biased and ESD_N at the bus keeps the pull-ups off.
+
+The trigger is the kit's diodevdd_2kv (8 ohm, 0.35 A knee, 30 fF). The kit's dpantenna is fitted for reverse bias
+only and gives about 8 kohm forward at a usable size, which cannot charge the bus in time. The detector's time
+constant is 100k x 5 pF = 0.5 us, long beside the 150 ns HBM decay and short beside a 10 us supply ramp (the node
+lags the ramp by 0.18 V). A 2 pF capacitor on ESD_N holds it low against the pull-ups' gate coupling before the
+first inverter's output is up; without it ESD_N reached 1.4 V 0.75 ns into the zap (hbm, tt).
+
+## 3. VDDH clamp
+
+The clamp is a 2 mm sg13_hv NMOS between VDDH and VSS with an RC-inverter detector on its own supply VDET. VDET is
+fed from VDDH through a diode and from ESDBUS through a diode and 5k, so the bus never charges the rail through the
+detector and the clamp's driver cannot rob the bus in the first nanoseconds of an ANT zap. Its off leakage at ff,
+125 C and 3.6 V is 0.13 nA/um at L 0.45 um (hand), 0.26 uA for 2 mm. A 100k resistor holds the clamp's gate while VDET
+is below threshold early in a ramp; without it the drain's overlap capacitance lifted the floating gate to 0.32 V.
+
+## 4. Drivers
+
+Each of the four channels is a VDD input inverter pair, a hv level shifter (NMOS inputs, weak cross-coupled PMOS), a
+hv inverter and an output stage whose PMOS leg carries Rup. Turn-off is through Rg alone (the output NMOS is 0.13 to
+0.19k); turn-on is through Rg and Rup, 200k (40 Rg), or 400k on the RX series channel. The times follow the resistor
+ratio, both rppd, so break-before-make holds over corners:
+
+    t_off(V) = (Rg + Rn) Cg ln(VDDH / V)
+    t_on(V)  = (Rg + Rup + Rp) Cg ln(VDDH / (VDDH - V))
+
+Margins are read at 0.4 V, below the lowest hv NMOS threshold of the five corners (0.41 V at ff_hot), with the
+switch's own gates as loads: below threshold a MOS gate holds only part of its inversion charge, so a turning-on
+gate crosses threshold about twice as early as a linear capacitor predicts. The RX series channel turns on through
+400k because with 200k it crossed 0.4 V before the RX shunt had fallen below it at ff_hot. The small TX shunt carries
+a 3 pF gate-to-VB capacitor for the same reason on the TX pair. Full turn-on takes about 2 us.
+
+The VDD-present detector is an hv NMOS gated by VDD against a 2.2 uA long-channel PMOS. While VDD is low its buffered
+output forces each latch to the safe state (series off, shunts on); the latch then holds that state until an input
+NMOS overpowers it, so a half-risen VDD leaves it in place. It releases at VDD = 0.78 to 0.88 V, below the 1.08 V
+minimum (drv, on a 200 ns VDD edge). Rup also limits what a zap pushes from a pulled-up gate through the output PMOS's
+drain-well diode into the unpowered VDDH, to about 20 uA at 5 V.
+
+## 5. LNA
+
+The LNA is an inductively degenerated cascode in sg13_lv at L 0.13 um. At 8.3 uA/um (tt) the input device has
+0.11 mS/um of gm, 1.13 fF/um of gate capacitance and an fT of 16 GHz (hand). M1 is 600 um at 5 mA, so gm is about
+67 mS and Cgs about 0.68 pF.
+
+    Rin = gm Ls / Cgs                          (about 35 ohm with Ls = 0.5 nH)
+    w (Lg + Ls) = 1/(w Cgs) + 1/(w Cc) + X_src (about 100 ohm, so Lg about 6 nH)
+
+The source seen from RXN back through the on switch is about 34.7 - j13.1 ohm at 2.44 GHz (hand AC run of the
+switch, pad and port, tt), which the match absorbs. The tank is Ld = 2 nH (Q 12) with Ct and a 270 ohm rppd that
+hold the loaded Q near 5: a 10 % capacitor corner moves f0 by about 4 %, which costs 0.7 dB, where a loaded Q of 11
+would have cost 3 dB.
+
+## 6. Bias and trim
+
+IREF (50 uA) enters the reference mirror (L 16 um, 43.5 units of two 0.5 um fingers). The cascode gates sit on IREF
+itself, with Rcas (2.3k) between IREF and the mirror gate, so every mirror drain sits near 0.23 V whatever the code.
+A base of 38.5 units and binary bits of 1, 2, 4 and 8 units, each a separate instance with its own cascode and a
+switch above it, sink into the PMOS mirror, which sources 9.75 times that into the replica's drain X. The replica is
+1:10 of M1 and M2 with their finger size and a 6.4 ohm degeneration that stands for Ls's loss. Msh passes the
+surplus to VBIAS against a fixed 25 uA, so VBIAS integrates on 20 pF until the replica takes the mirrored current:
+
+    I_rep = 9.75 I_t - I_s,    I_t = IREF (38.5 + code) / 43.5,    I_LNA = 10 I_rep
+    step  = 1 / (38.5 + 7.5 - I_s / (9.75 IREF / 43.5)) = 2.28 % of the code-7.5 current
+
+Codes 0 and 15 sit about 17 % either side of the mid current. X is held at VDD - 0.25 V by Mg and Rg at Msh's
+current density, so M2r's drain follows M2's (VDD) and the held code tracks supply and temperature. The loop's
+crossover is 15 to 29 MHz with 64 to 73 degrees of phase margin at codes 0 and 15 over the five corners and the
+crossings (loop).
+
+An earlier cascode bias, made from the PMOS mirror, formed a second, dead state and a positive loop that defeated
+the operating-point search at ss_cold (failure 19); the present one has a single operating point and no start-up
+circuit.
+
+## 7. Metal resistance estimates
+
+Magic extracts capacitance only here, so the zap and TX paths carry hand figures of their metal resistance, placed
+at the top level beside the wire capacitance estimates. The sheets are TopMetal2 11, TopMetal1 18 and Metal5
+88 mohm/sq.
+
+| Estimate | Path | Value |
+|---|---|---|
+| Rmant | ANT pad to the switch and the RX series drains | 0.05 ohm |
+| Rmvss | RX series sources through RXN and the RX shunt to the VSS pad | 0.15 ohm |
+| Rmtx | TXIN pad to the DC block | 0.05 ohm |
+
+## 8. Bench definitions
+
+Gain is 20 log10 of LNA_OUT over the incident wave at ANT, half the port EMF. Noise figure is from `.noise`, with the
+port resistor as the only source at 290 K (an instance temp of -10.15 gives 290 K in ngspice 45 at any circuit
+temperature). TX loss is 8 dBm available at TXIN over the power in the antenna port. The tx bench reads its figures
+with ANT's DC level settled under the tone: the rectified current is found from ANT's drift and preset as a current
+during the operating point, and the bench fails its own rows if ANT or ESDBUS still drifts by more than 2 mV/us.
