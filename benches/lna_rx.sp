@@ -23,6 +23,7 @@ Rtx  TXIN 0 50
 Vddl VDDL 0 {vdd}
 Vddb VDDB 0 {vdd}
 Iref 0 IREF 50u
+Rref IREF 0 10meg
 Vt0  T0 0 0
 Vt1  T1 0 0
 Vt2  T2 0 0

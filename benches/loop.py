@@ -12,6 +12,7 @@ from spicerun import run  # noqa: E402
 
 CODES = (0, 15)
 IREF_A = 50e-6
+REF_RESISTANCE = "10meg"
 REPLICA = "XM1r"
 BREAK_NODE = "VBIAS"
 F_START, F_STOP, POINTS_PER_DECADE = 1e3, 10e9, 40
@@ -56,6 +57,7 @@ def deck(header, netlist_text, code, vdd, out):
         ".param pv=1 pi=0",
         f"Vdd VDD 0 {vdd}",
         f"Iref VDD IREF {IREF_A:.6e}",
+        f"Rref IREF 0 {REF_RESISTANCE}",
         *[f"Vt{k} T{k} 0 {vdd * bit}" for k, bit in enumerate(bits)],
         "Xb IREF T0 T1 T2 T3 VBIAS VCAS VDD 0 bias_probed",
         "Xl RXN OUT VBIAS VCAS VDD 0 lna",

@@ -25,6 +25,7 @@ Rt2 T2 0 1k
 Rt1 T1 0 1k
 Rt0 T0 0 1k
 Iref VDD IREF 50u
+Rref IREF 0 10meg
 *--- Antenna port, RX tone in windows 1 and 3 ------------------------------------------------
 Venr envr 0 PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+69n} 1 {tw1+70n} 0 {tw3} 0 {tw3+1n} 1 {tw3+69n} 1 {tw3+70n} 0)
 Bant s 0 V = v(envr) * 0.02 * sin(2*pi*2.44e9*time)

@@ -20,6 +20,7 @@ Rt2   T2     0      1k
 Rt1   T1     0      1k
 Rt0   T0     0      1k
 Iref  VDD    IREF   50u
+Rref  IREF   0      10meg                                      ; the reference's output resistance
 
 *--- Ports and load --------------------------------------------------------------------
 Rport p      0      50

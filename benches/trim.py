@@ -22,6 +22,7 @@ from spicerun import parse_figures, run  # noqa: E402
 
 TARGET_A = 5.0e-3        # the LNA's design current (architecture section 4: 5.0 mA from VDD)
 IREF_A = 50e-6           # bench reference current, flat in temperature
+REF_RESISTANCE = "10meg"   # the reference's output resistance
 REF_SPREAD = 0.05        # the reference's accuracy: +-5 %, uniform
 SEARCH_TEMP_C = 27.0
 SEARCH_VDD_V = 1.2
@@ -61,6 +62,7 @@ def deck(header, netlist, iref, points):
         f".include {netlist}",
         ".param code=8 vsup=1.2",
         f"Iref 0 IREF {iref:.6e}",
+        f"Rref IREF 0 {REF_RESISTANCE}",
         "Vddl VDDL 0 {vsup}",
         "Vddb VDDB 0 {vsup}",
         "Vt0 T0 0 {vsup*(code-2*floor(code/2))}",

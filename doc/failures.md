@@ -201,3 +201,23 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
 - Fix: a 3 pF gate-to-VB capacitor on the TX shunt: +28 ns at ff_cold, +76 ns at ss_hot, read at 0.4 V. Two rows now
   hold the TX pair's margins as well as the RX pair's.
 - Run: the drivers' block bench (swdrv_bbm) on the drawn drivers, then drv at ff_cold and ss_hot.
+
+## 25. One trim sample read 100 % error at a crossing
+- What: at ff with worst-case passives, -40 C and 1.32 V, sample 20 held its code at 7.9 nA of LNA current.
+- Cause: not the circuit. The hold run's operating point had IREF at -2.7e15 V: with an ideal current source into
+  the reference pin, the resistor model's saturating current made a nonsense solution, and Newton found it after
+  the step from 27 C to -40 C.
+- Fix: every bench's reference now has 10 Mohm of output resistance, as a real reference has. The same sample
+  then holds 4.95 mA, and the worst error after trim at that crossing is under 1.4 %.
+- Run: trim at the crossings, 20 samples each (`make crossings`), and the hold deck of that sample by hand.
+
+## 26. The VDDH clamp let go in the middle of a VDDH zap
+- What: in a 1 kV zap into VDDH the clamp released 0.2 to 0.4 us into the zap, while 23 to 92 mA still flowed, and
+  VDDH rose to 6.3 to 9.9 V (the block's own row: 6 V).
+- Cause: while the clamp was on it held VDDH so low that the diode no longer fed VDET; VDET drained, the detector
+  node caught up with it, and the last stage's 100u NMOS then cut the gate off within nanoseconds.
+- Fix: no NMOS in the last stage and a 200k gate pull-down, so the gate falls over about 1 us and the clamp carries
+  the tail. VDDH peaks at 3.3 to 3.8 V over the five corners on the extracted clamp; the 10 us ramp lifts the gate
+  to 42 mV at ff_hot (was 26 mV). A stronger first inverter also passed the zap but fired the clamp on the ramp
+  (0.59 V at ff_hot) and was dropped.
+- Run: the clamp's block bench (clamp_zap) at the five corners, with scratch variants; ramp and leak at ff_hot.
