@@ -42,6 +42,7 @@ bench:
 
 crossings: layout
 	signoff sim crossings/switchguard.toml $(CROSS_WHOLE) --corner $(CROSSINGS) --out build/crossings/switchguard
+	signoff sim crossings/switchguard.toml drv --corner ff_cold,ff_hot --samples 20 --out build/crossings/mismatch
 	signoff sim crossings/esd_trig.toml esd_trig_fire esd_trig_hold --corner $(CROSSINGS) --out build/crossings/esd_trig
 	signoff sim crossings/swdrv.toml bbm --corner $(CROSSINGS) --out build/crossings/swdrv
 	signoff sim crossings/clamp.toml clamp_zap --corner $(CROSSINGS) --out build/crossings/clamp

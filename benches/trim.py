@@ -1,17 +1,10 @@
-"""trim: production-style trim of the LNA bias, as signoff's command bench.
-
-For one corner and one mismatch sample (both from signoff's environment):
-  1. the reference current is IREF = 50 uA * (1 + u), u uniform in +-5 % drawn from SIGNOFF_SEED;
-  2. search: at 27 C, VDD 1.2 V (the corner's process, the sample's mismatch) the LNA's own supply current is
-     measured at each of the 16 codes, and the code nearest the target (the LNA's design current) is picked;
-  3. hold: in a second ngspice run of the same netlist and seed, the picked code is measured again at 27 C and
-     1.2 V (it must equal the search's figure: the proof that the mismatch sample is the same), then at the
-     corner's temperature and supply.
-Prints err_pct (|I - target| / target * 100, code held, at the corner), pre_err_pct (the same with the mid code
-8 untrimmed), code. Exits non-zero when a run fails or an output is missing or garbled.
-Run from the project root: python3 benches/trim.py (signoff sets SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP, SIGNOFF_SEED).
-"""
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------
+# trim.py  LNA bias trim search and held-code error
+#-------------------------------------------------------------------------------
+# Search at 27 C and 1.2 V over the 16 codes, then hold the code at the corner.
+# A second ngspice run of the same seed repeats the search point first, which
+# proves that the mismatch sample is the same.
 import math
 import os
 import random
@@ -20,7 +13,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from spicerun import parse_figures, run  # noqa: E402
 
-TARGET_A = 5.0e-3        # the LNA's design current (architecture section 4: 5.0 mA from VDD)
+TARGET_A = 5.0e-3        # the LNA's design current
 IREF_A = 50e-6           # bench reference current, flat in temperature
 REF_RESISTANCE = "10meg"   # the reference's output resistance
 REF_SPREAD = 0.05        # the reference's accuracy: +-5 %, uniform

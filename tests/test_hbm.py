@@ -1,15 +1,9 @@
-"""Calibration of the HBM tester network (benches/hbm_source.sp) against ANSI/ESDA/JEDEC JS-001.
-
-JS-001 figures at 1000 V (typed in from the standard's waveform table):
-  into a short:  peak 0.67 A +-10 %, rise (10-90 %) 2 to 10 ns, decay 130 to 170 ns, ringing < 15 % of the peak;
-  into 500 ohm:  peak 0.375 to 0.55 A, rise 5 to 25 ns.
-The network is run in ngspice into each load; pulse_figures() measures the waveform. Its definitions:
-  rise     = first time the current reaches 90 % of the peak minus the first time it reaches 10 %;
-  decay    = time from the peak until the current first falls below 36.8 % of the peak;
-  ringing  = largest excursion above the smooth exponential tail (fitted on peak+30 ns .. peak+120 ns and
-             extrapolated back), divided by the peak; 0 for a clean pulse.
-The measurement itself is tested on synthetic pulses with known answers and on missing or garbled input.
-"""
+#-------------------------------------------------------------------------------
+# test_hbm.py  HBM tester calibration against JS-001
+#-------------------------------------------------------------------------------
+# JS-001 figures at 1000 V (ANSI/ESDA/JEDEC JS-001, waveform table): into a
+# short, 0.67 A peak within 10 %, 2 to 10 ns rise, 130 to 170 ns decay, under
+# 15 % ringing; into 500 ohm, 0.375 to 0.55 A peak and 5 to 25 ns rise.
 import math
 import shutil
 import subprocess

@@ -1,9 +1,7 @@
-"""Known-answer tests of the tone and drift measurements that the main and tx benches write in ngspice.
-
-tests/cases/tone_measure.sp applies the benches' methods (Fourier amplitude over whole periods, the insertion-loss
-and gain formulas, the 14-block drift fit) to ideal signals whose answers are known; a deck that names a node that
-does not exist must fail, with no figure.
-"""
+#-------------------------------------------------------------------------------
+# test_tone_measure.py  Known answers through the tone and drift measurements
+#-------------------------------------------------------------------------------
+# A deck that names a node that does not exist must fail, with no figure.
 import re
 import shutil
 import subprocess

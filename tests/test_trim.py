@@ -1,5 +1,6 @@
-"""Tests of benches/trim.py's own measurement code: the code search, the error figure, the output reader.
-Hand-computed answers; no ngspice needed."""
+#-------------------------------------------------------------------------------
+# test_trim.py  Tests of the trim bench's code search and reader
+#-------------------------------------------------------------------------------
 import importlib.util
 import os
 import subprocess
