@@ -3,11 +3,11 @@ trsw_loss: the switch alone between 50 ohm ports at 2.44 GHz, RX and TX mode
 * trsw_loss.sp  Insertion loss of the switch alone, both modes
 *-------------------------------------------------------------------------------
 
-*--- Supplies and gate levels ----------------------------------------------------
+*--- Supplies and gate levels --------------------------------------------------
 Vvddh   VDDH     0        {vddh}
 Vgate   gon      0        {vddh}
 
-*--- RX mode: RX series and TX shunt on ------------------------------------------
+*--- RX mode: RX series and TX shunt on ----------------------------------------
 * ESD_N on ESDBUS holds both pull-ups off. ANT sits at VB, so the port reaches
 * it through a 1 nF block whose reactance is 0.07 ohm.
 Xrx     ant_r    rxn_r    txin_r   gon  0    0    gon  bus_r  bus_r  VDDH  0  trsw
@@ -19,17 +19,17 @@ Rtx_r   txin_r   0        50
 Clna_r  rxn_r    out_r    10p
 Rlna_r  out_r    0        50
 
-*--- TX mode: TX series and RX shunt on ------------------------------------------
+*--- TX mode: TX series and RX shunt on ----------------------------------------
 Xtx     ant_t    rxn_t    txin_t   0    gon  gon  0    bus_t  bus_t  VDDH  0  trsw
 Rbus_t  VDDH     bus_t    200k
 Vsrc_t  src_t    0        dc 0 ac 1
 Rsrc_t  src_t    txin_t   50
 Cblk_t  ant_t    out_t    1n
-Rant_t  out_t    0        50
+Rload_t out_t    0        50
 Clna_t  rxn_t    lna_t    10p
 Rlna_t  lna_t    0        50
 
-*--- Figures ---------------------------------------------------------------------
+*--- Figures -------------------------------------------------------------------
 .control
 op
 let ant_dc_v = v(ant_r)

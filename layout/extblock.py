@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# extblock.py  Add the EXTBlock layer over poly resistors
+# extblock.py  Resistor layers that Magic leaves out of its GDS
 #-------------------------------------------------------------------------------
 import sys
 
@@ -8,6 +8,8 @@ import klayout.db as db
 
 RPPD_MARKER = (128, 0)
 EXTBLOCK = (111, 0)
+NSD = (7, 0)
+PSD = (14, 0)
 GROW_UM = 0.18
 
 
@@ -22,8 +24,15 @@ def main(source, target):
     grow = int(round(GROW_UM / layout.dbu))
     top.shapes(layout.layer(*EXTBLOCK)).insert(marker.sized(grow).merged())
 
+    # Magic writes rhigh without nSD, so the kit's LVS reads it as rppd; the
+    # cells carry the same layers, and only their names tell them apart.
+    nsd, psd = layout.layer(*NSD), layout.layer(*PSD)
+    rhigh = [cell for cell in layout.each_cell() if cell.name.startswith("rhigh")]
+    for cell in rhigh:
+        cell.shapes(nsd).insert(cell.shapes(psd))
+
     layout.write(target)
-    print(f"extblock: {marker.count()} resistor markers covered in {target}")
+    print(f"extblock: {marker.count()} resistor markers covered, {len(rhigh)} rhigh cells given nSD, in {target}")
 
 
 if __name__ == "__main__":
