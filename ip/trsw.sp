@@ -3,9 +3,14 @@
 *-------------------------------------------------------------------------------
 .subckt trsw ANT RXN TXIN G_RXSER G_RXSH G_TXSER G_TXSH ESDBUS ESD_N VDDH VSS
 
+* The switch devices are written one 10 um finger a copy, with the shared
+* diffusion of a drawn row. As one device of many fingers the kit model gives
+* the gate 35 ohm where the drawn gate has 0.3 ohm, and the switch lost half
+* the TX loss and TX isolation that the drawn one does.
+
 *--- RX branch ------------------------------------------------------------------
-XMrxser  ANT      grs   RXN  VSS  sg13_hv_nmos  w=1100u  l=0.45u  ng=110  ; carries the zap saturated
-XMrxsh   RXN      grh   VSS  VSS  sg13_hv_nmos  w=2400u  l=0.45u  ng=240  ; RXN under 0.7 V in a zap
+XMrxser  ANT      grs   RXN  VSS  sg13_hv_nmos  w=10u l=0.45u m=140 as=1.9p ad=1.9p ps=10.38u pd=10.38u  ; 1.4 mm, carries the zap saturated
+XMrxsh   RXN      grh   VSS  VSS  sg13_hv_nmos  w=10u l=0.45u m=240 as=1.9p ad=1.9p ps=10.38u pd=10.38u  ; 2.4 mm, RXN under 0.7 V in a zap
 XRgrs    G_RXSER  grs   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
 XRgrh    G_RXSH   grh   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
 * In TX the off series gate followed ANT's swing by half and rectified enough
@@ -13,8 +18,8 @@ XRgrh    G_RXSH   grh   VSS  rppd               w=1u     l=19.2u          ; Rg 5
 XCgs     grs      RXN   cap_cmim                w=18.3u  l=18.3u          ; 0.5 pF
 
 *--- TX branch ------------------------------------------------------------------
-XMtxser  TXN      gts   ANT  VSS  sg13_hv_nmos  w=2400u  l=0.45u  ng=240  ; loss flat in width beyond 2.4 mm
-XMtxsh   TXN      gth   VB   VSS  sg13_hv_nmos  w=60u    l=0.45u  ng=6    ; 35 ohm to VB in RX
+XMtxser  TXN      gts   ANT  VSS  sg13_hv_nmos  w=10u l=0.45u m=80 as=1.9p ad=1.9p ps=10.38u pd=10.38u   ; 0.8 mm, least TX loss
+XMtxsh   TXN      gth   VB   VSS  sg13_hv_nmos  w=10u l=0.45u m=6 as=1.9p ad=1.9p ps=10.38u pd=10.38u    ; 60u, 35 ohm to VB in RX
 XRgts    G_TXSER  gts   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
 XRgth    G_TXSH   gth   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
 * The 60u shunt's small gate charged through its 205k faster than the 2.4 mm
