@@ -21,9 +21,10 @@ Cboard p     ANT   100p
 * point only, so the run starts where that current holds ANT once settled.
 Ipre   0     ANT   PWL(0 {ipre} 0.5n {ipre} 0.6n 0)
 
-* The drift is read from 0.1 mV changes of ten-period means. The default step
-* control left glitches of up to 1 mV in those means, so it is tightened.
-.options trtol=1 reltol=1e-5
+* The drift is read from 0.1 mV changes of ten-period means. Varying steps
+* left glitches of up to 1 mV in those means, so the run takes fixed steps of
+* 1/64 of a period: a lax truncation tolerance holds the step at its maximum.
+.options trtol=100
 
 .control
 save v(ant) v(p) v(xdut.rxn) v(xdut.esdbus) v(xdut.xclamp.vdet) v(xdut.xclamp.gate) v(xdut.xsw.grs) v(xdut.xsw.vb)
@@ -41,7 +42,7 @@ foreach run 0 1 2
       alterparam ipre = $ip
       reset
     end
-    tran 0.1n 148n 0 12.8p
+    tran 6.4036886p 148n 0 6.4036886p
 
     * least-squares slopes of 31 ten-period means from 20 ns
     let sx = 0

@@ -36,8 +36,8 @@ meas tran b2s integ bs from=$&t0 to=$&t1
 let rx = 20*log10(2/(t1-t0)*sqrt(b2c^2+b2s^2)/0.01)
 echo "gain_db = $&rx"
 * the drift fit, on tx's stepping and step control
-option trtol=1 reltol=1e-5
-tran 0.1n 148n 0 12.8p
+option trtol=100
+tran 6.4036886p 148n 0 6.4036886p
 let sx = 0
 let sxx = 0
 let sa = 0

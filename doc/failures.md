@@ -166,8 +166,10 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
   next, and the preset search diverged.
 - Cause: the ten-period means of ANT carried glitches of up to 1 mV from the step control, about the whole change
   that a 2 mV/us drift makes over 57 ns.
-- Fix: truncation tolerance 1 and reltol 1e-5 in the tx deck, a 148 ns run read over 31 windows, and a preset that
-  steps by C dV/dt with the 160 pF of ANT's DC node instead of a secant.
+- Fix: fixed steps of 1/64 of a period (a lax truncation tolerance holds the step at its maximum), so that every
+  window sees the same grid; a 148 ns run read over 31 windows; and a preset that steps by C dV/dt with the 160 pF
+  of ANT's DC node instead of a secant. A tight reltol (1e-5) also cleaned the means but took five times as long
+  once the switch was extracted finger by finger (18 minutes a run).
 - Run: tx at ss_hot and ss_cold with 50 and 100 ohm antennas (scratch decks of one run with each option).
 
 ## 21. TX loss 1.49 dB at ss_hot with the metal resistance estimates (margin target 1.4 dB)
