@@ -10,7 +10,7 @@ Xptx    TXIN   VSS    pad
 *--- Antenna coil ---------------------------------------------------------------
 * Resonates the off switch capacitance on ANT in both modes, behind a DC block
 * because ANT sits at VB.
-XLant   ANT    lant   coil       l=5n                         ; 5 nH, Q 12
+XLant   ANT    lant   coil       l=3n                         ; 3 nH, Q 12
 XCant   lant   VSS    cap_cmim   w=82u  l=82u  m=2            ; 20 pF block
 
 *--- Core ----------------------------------------------------------------------
