@@ -24,14 +24,15 @@ Xctl    RX_SEL EN_RXSER EN_RXSH EN_TXSER EN_TXSH VDD VSS swctl
 Xlna    RXN    LNA_OUT VBIAS  VCAS   VDD    VSS    lna
 Xbias   IREF   TRIM0  TRIM1  TRIM2  TRIM3  VBIAS  VCAS   VDD    VSS    bias
 
-*--- Metal resistance estimates ---------------------------------------------------
-* The kit has no metal resistor model and Magic extracts capacitance only, so
-* the zap and TX paths carry these hand figures from the planned widths.
-Rmant   ANT    ant_sw  0.05                                   ; pad to switch and RX series drains
-Rmvss   vss_sw VSS     0.15                                   ; RXN bus, RX shunt sources, VSS pad
-Rmtx    TXIN   txin_sw 0.05                                   ; TXIN pad to the DC block
+*--- Metal resistance ------------------------------------------------------------
+* Magic extracts capacitance only, so the zap and TX paths carry their metal
+* resistance here: the drawn switch's straps from their widths, plus the
+* routes to the pads, which are not drawn (TopMetal2, 30 um wide).
+Rmant   ANT    ant_sw  0.04                                   ; pad route, 100 um
+Rmvss   vss_sw VSS     0.17                                   ; switch 0.043 + 0.081, VSS pad route 0.04
+Rmtx    TXIN   txin_sw 0.16                                   ; switch 0.120, TXIN pad route 0.04
 
-*--- Wire capacitance estimates ----------------------------------------------------
+*--- Routes between blocks, not drawn ----------------------------------------------
 XWant   ANT      VSS  cparasitic  c=40f                       ; pad to switch, 100 um
 XWrxn   RXN      VSS  cparasitic  c=30f                       ; switch to LNA input, 80 um
 XWtx    TXIN     VSS  cparasitic  c=30f                       ; TXIN pad to the DC block

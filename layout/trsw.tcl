@@ -22,6 +22,12 @@ proc cut {level x1 y1 x2 y2} {
     lappend ::cuts [list $level $x1 $y1 $x2 $y2]
 }
 
+# an opening in a wide metal, so that no part of it is wider than 30 um
+proc slot {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    erase $layer
+}
+
 # Metal lo to hi over one box. Via1 to via4 sit 0.07 um inside the metal,
 # TopVia1 0.35 um (TopMetal1 must enclose it by 0.42), TopVia2 has its own border.
 proc strap {lo hi x1 y1 x2 y2} {
@@ -74,8 +80,9 @@ proc row {kind n x0 ya bar} {
 
 # via2 on the drain (parity 0) or source (parity 1) columns of a row. Within
 # its share of the finger a column has no unlike Metal2 beside it, so the
-# Metal2 widens to 0.61 um there and takes two via2 across; the last column
-# stays narrow, clear of the wiring past the row's end.
+# Metal2 widens there and takes two via2 across (three at half 0.52, still
+# clear of the unlike column's Metal1); the last column stays narrow, clear
+# of the wiring past the row's end.
 proc columns {x0 n parity y1 y2 {half 0.305}} {
     for {set k $parity} {$k <= $n} {incr k 2} {
         set x [expr {$x0 + 0.15 + $k * $::finger}]
@@ -86,10 +93,10 @@ proc columns {x0 n parity y1 y2 {half 0.305}} {
 }
 
 set nmos {w 10 l 0.45 guard 0 conn_gates 1 viagate 0}
-make txser  sg13_hv_nmos {*}$nmos nf 240 topc 1 botc 0 viadrn -35 viasrc +35
-make rxser  sg13_hv_nmos {*}$nmos nf 110 topc 0 botc 1 viadrn -60 viasrc +25
+make txser  sg13_hv_nmos {*}$nmos nf 80  topc 1 botc 0 viadrn -45 viasrc +45
+make rxser  sg13_hv_nmos {*}$nmos nf 140 topc 0 botc 1 viadrn -60 viasrc +25
 make rxsh   sg13_hv_nmos {*}$nmos nf 240 topc 0 botc 1 viadrn -40 viasrc +45
-make txsh   sg13_hv_nmos {*}$nmos nf 6   topc 1 botc 0 viadrn -35 viasrc +35
+make txsh   sg13_hv_nmos {*}$nmos nf 6   topc 0 botc 1 viadrn -45 viasrc +45
 make pullup sg13_hv_pmos w 10 l 0.45 nf 30 guard 1 conn_gates 1 topc 0 botc 1 viagate 0 \
     set_y_to_guard 0.7
 make rg     rppd  w 1   l 19.2 guard 0 bar 0
@@ -106,19 +113,21 @@ make cgs    cap_cmim w 18.3 l 18.3
 # One row each, stacked so that the zap runs straight up and down through the
 # straps shared between neighbours: TXN over the TX series, ANT between it
 # and the RX series, RXN between the RX series and the RX shunt, VSS below.
-row rxsh  240 0     8.0  bottom
-row rxser 110 0     23.0 bottom
-row txser 240 0     37.5 top
-row txsh  6   203.0 37.5 top
+# The TX series sits at the ANT port's end of the band, so its current
+# reaches the port without running along the RX series.
+row rxsh  240 0    8.0  bottom
+row rxser 140 0    23.0 bottom
+row txser 80  0    37.5 top
+row txsh  6   70.0 37.5 bottom
 
-columns 0     240 1  8.4 10.6
-columns 0     240 0 15.3 17.6
-columns 0     110 1 23.4 25.3
-columns 0     110 0 27.3 32.6
-columns 0     240 1 37.9 39.9
-columns 0     240 0 45.1 47.1
-columns 203.0 6   1 37.9 39.9
-columns 203.0 6   0 45.1 47.1
+columns 0    240 1 8.4   10.6
+columns 0    240 0 15.3  17.6
+columns 0    140 1 23.4  25.3
+columns 0    140 0 27.3  32.6
+columns 0    80  1 37.75 41.2  0.52
+columns 0    80  0 43.6  47.25 0.52
+columns 70.0 6   1 37.75 41.2  0.52
+columns 70.0 6   0 43.6  47.25 0.52
 
 #--- Zap path straps -----------------------------------------------------------
 # Unlike straps stand as far apart as the finger shares allow, their upper
@@ -131,31 +140,36 @@ strap 3 7 -4.0 -8.0 199.5 7.0
 
 # RXN: RX series sources to RX shunt drains. The upper metals run only over
 # the shunt's drains, where the current spreads along the row.
-strap 3 7 -4.0 15.0 199.5 18.6
-strap 3 7 91.6 18.6 199.5 20.4
-strap 3 5 -4.0 18.6 91.6  24.6
-rect  m3  -4.0 24.6 91.6  25.6
+strap 3 7 -4.0  15.0 199.5 18.6
+strap 3 7 116.6 18.6 199.5 20.4
+strap 3 5 -4.0  18.6 116.6 24.6
+rect  m3  -4.0  24.6 116.6 25.6
 
-# ANT: RX series drains and TX series sources. Past the RX series the top
-# metals widen over the band, for the TX current on its way to the port.
-rect  m3  -4.0 27.0 91.6  28.0
-strap 3 7 -4.0 28.0 91.6  40.2
-strap 3 7 91.6 37.4 199.5 40.2
-strap 6 7 91.6 35.2 199.5 37.4
+# ANT: RX series drains and TX series sources. The top metals also reach
+# down over the RX series' gates, clear of RXN; past the TX series the strap
+# covers the RX series' drains only.
+rect  m3  -4.0 27.0 116.6 28.0
+strap 6 7 -4.0 26.0 116.6 28.0
+strap 3 7 -4.0 28.0 66.4  41.5
+strap 3 7 66.4 28.0 116.6 36.4
 
-# TXN: TX series and TX shunt drains up into the DC block's bottom plates
-strap 3 5 0     44.8 208.6 48.5
-rect  m5  0     48.5 208.6 51.0
-rect  m5  208.6 47.0 301.3 51.0
-rect  m6  0     44.8 208.6 49.6
-rect  m6  208.6 47.6 301.3 49.6
-cut   5   0.35  45.15 208.25 49.25
-cut   5   208.6 47.95 300.95 49.25
+# TXN: TX series and TX shunt drains up into the DC block's bottom plates.
+# TopMetal2 starts 5 um above ANT's, as wide TopMetal2 lines side by side
+# for more than 50 um must.
+strap 3 4 0.0  43.3  82.0  53.0
+rect  m5  0.0  43.3  82.0  53.7
+rect  m6  0.0  43.3  81.16 52.66
+rect  m7  0.0  46.5  82.0  53.7
+cut   4   0.07 43.37 81.93 52.93
+cut   5   0.35 43.65 80.81 52.31
+cut   6   0.0  46.5  81.16 52.66
 
 #--- Substrate ties ------------------------------------------------------------
 # Thin-oxide taps 0.3 um or more from the rows' thick-gate oxide: one under
-# the RX shunt and one column at each end of the rows, all on VSS.
-foreach {x1 y1 x2 y2} {-1.2 6.6 200.9 7.2  -1.2 6.6 -0.6 47.0  200.3 6.6 200.9 47.0} {
+# the RX shunt, one column at each end of the rows and one between the TX
+# series and the TX shunt, all on VSS.
+foreach {x1 y1 x2 y2} {-1.2 6.6 200.9 7.2  -1.2 6.6 -0.6 47.0  200.3 6.6 200.9 20.0
+                       67.9 37.5 68.5 47.0} {
     rect psd $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
@@ -164,19 +178,48 @@ cut 1 -1.0 6.76 198.5 7.04
 cut 2 -1.0 6.76 198.5 7.04
 
 #--- DC block ------------------------------------------------------------------
-# Four plates in a row over the TXN strap, each fed from its lower edge. TXIN
-# is TopMetal2 strips over the top plates, joined by a bar along the top.
-for {set i 0} {$i < 4} {incr i} {
-    set x0 [expr {$i * 75.7}]
-    place ctx [expr {$x0 + 37.1}] 87.6
-    foreach {a b} {1.3 21.8  26.8 47.3  52.3 72.8} {
-        rect m7 [expr {$x0 + $a}] 51.8 [expr {$x0 + $b}] 123.4
-        cut  6  [expr {$x0 + $a}] 51.8 [expr {$x0 + $b}] 104.0
+# Four plates two by two over the TX series. Each net has TopMetal2 over one
+# pair: TXN over the lower plates, down onto the TXN strap, and TXIN over the
+# upper ones, up to the port. Across the gaps the other net changes plates in
+# TopMetal1: TXN islands carry the bottom plates up to their TopMetal2, TXIN
+# bridges carry the upper top plates down to the lower ones.
+foreach x0 {0 82.0} {
+    foreach y0 {53.5 137.5} {
+        place ctx [expr {$x0 + 37.1}] [expr {$y0 + 37.1}]
     }
-    rect m7 [expr {$x0 + 1.3}] 104.0 [expr {$x0 + 72.8}] 123.4
-    cut  6  [expr {$x0 + 1.3}] 104.0 [expr {$x0 + 72.8}] 123.4
 }
-rect m7 1.3 104.0 300.5 123.4
+rect m5 74.2 53.5  82.0  211.7
+rect m5 0.0  127.7 156.2 137.5
+
+# TXN islands: the vertical gap, with TopMetal2 on its lower half, and pieces
+# of the horizontal one
+rect m6 75.04 49.0  81.16 210.9
+cut  5  75.39 54.0  80.81 210.55
+cut  6  75.04 53.5  81.16 135.3
+foreach {a b} {12.44 30.16  43.44 61.76  94.44 112.16  125.44 143.76} {
+    rect m6 $a 128.54 $b 136.66
+    cut  5  [expr {$a + 0.35}] 128.89 [expr {$b - 0.35}] 136.31
+    cut  6  $a 128.54 $b 135.3
+}
+
+# TXIN bridges between the pieces
+foreach {a b} {0.8 10.8  31.8 41.8  63.4 73.4  82.8 92.8  113.8 123.8  145.4 155.4} {
+    rect m6 $a 126.9 $b 138.3
+}
+
+# TopMetal2 of each net, 5 um apart, with openings on a 27 um pitch
+rect m7 0.0 53.5  156.2 135.3
+rect m7 0.0 140.3 156.2 211.7
+foreach x {12.0 39.0 66.0 93.0 120.0 147.0} {
+    foreach {y1 y2} {57.0 77.0  84.0 104.0  108.0 128.0  143.0 163.0  170.0 190.0  197.0 206.0} {
+        slot m7 $x $y1 [expr {$x + 3.0}] $y2
+    }
+}
+
+# TXIN down onto the upper top plates, 1 um clear of the openings
+foreach {a b} {0.8 11.0  16.0 38.0  43.0 65.0  70.0 73.4  82.8 92.0  97.0 119.0  124.0 146.0  151.0 155.4} {
+    cut 6 $a 140.3 $b 210.9
+}
 
 #--- RX gates ------------------------------------------------------------------
 # Lanes in Metal2 along the bottom of the band right of the RX series, from
@@ -186,17 +229,17 @@ proc lane {net x1 x2} {
     set y [dict get $::lane $net]
     rect m2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
 }
-lane grs  92.55 225.3
-lane grh  149.0 228.3
-lane bus  95.0  237.3
-lane esdn 95.0  239.8
+lane grs  117.45 225.3
+lane grh  173.9  228.3
+lane bus  119.9  237.3
+lane esdn 119.9  239.8
 
 # RX series bar (below the row) to the grs lane
-rect m1 91.4  22.70 93.0  22.86
-rect m1 92.4  22.50 93.0  22.96
-rect m2 92.45 22.50 92.95 22.96
-rect m2 92.55 21.45 92.85 22.96
-cut  1  92.5  22.55 92.9  22.91
+rect m1 116.3  22.70 117.9  22.86
+rect m1 117.3  22.50 117.9  22.96
+rect m2 117.35 22.50 117.85 22.96
+rect m2 117.45 21.45 117.75 22.96
+cut  1  117.4  22.55 117.8  22.91
 
 # RX shunt bar (below the row, under VSS rather than RXN) up past the row's end
 rect m1 199.35 7.70  200.2  7.86
@@ -238,31 +281,34 @@ proc pullup {x drain} {
     cut  1  [expr {$x - 0.15}] [expr {$y - 5.5}] [expr {$x + 0.15}] [expr {$y - 5.2}]
     rect m2 [expr {$x - 0.15}] [expr {[dict get $::lane esdn] - 0.15}] [expr {$x + 0.15}] [expr {$y - 5.5}]
 }
-pullup 107.5 grs
-pullup 137.0 grh
+pullup 132.4 grs
+pullup 161.9 grh
 
 #--- TX gates ------------------------------------------------------------------
-# TX series bar to a Metal3 line down the gap after the rows, then right to Rgts
-rect m1 199.35 47.64 200.15 47.80
-rect m1 199.65 47.64 200.15 48.10
-rect m2 199.65 47.64 200.15 48.10
-cut  1  199.75 47.74 200.05 48.00
-rect m2 199.8  42.4  200.1  48.10
-jog  2 3 199.95 42.6
-rect m3 199.8  24.05 200.1  42.6
-rect m3 199.8  24.05 231.2  24.35
+# TX series bar to a Metal2 line along the DC block's lower edge, then down
+# in Metal3 past the pull-ups and right to Rgts
+rect m1 66.55  47.64 67.35  47.80
+rect m1 66.85  47.64 67.35  48.10
+rect m2 66.85  47.64 67.35  48.65
+cut  1  66.95  47.74 67.25  48.00
+rect m2 66.85  48.35 180.3  48.65
+jog  2 3 180.15 48.5
+rect m3 180.0  24.05 180.3  48.5
+rect m3 180.0  24.05 231.2  24.35
 
-# TX shunt bar to a Metal2 line down past VB, then right to Rgth and Cgth
-rect m1 208.13 47.64 209.8  47.80
-rect m1 209.3  47.64 209.8  48.10
-rect m2 209.3  47.64 209.8  48.10
-cut  1  209.4  47.74 209.7  48.00
-rect m2 209.4  25.35 209.7  48.10
-rect m2 209.4  25.35 237.5  25.65
+# TX shunt bar (below the row) to a Metal2 line above the pull-ups, then down
+# and right to Rgth and Cgth
+rect m1 75.08  37.20 76.7   37.36
+rect m1 76.1   37.00 76.7   37.46
+rect m2 76.15  36.90 76.65  37.46
+cut  1  76.2   37.05 76.6   37.41
+rect m2 76.15  36.90 177.5  37.20
+rect m2 177.2  25.35 177.5  37.20
+rect m2 177.2  25.35 237.5  25.65
 
 #--- Gate resistors and ports --------------------------------------------------
-# Each Rg stands in the lane between Cgs and Cgth; its lower head goes down
-# to a Metal2 port on the bottom edge, under the VSS rail.
+# Each Rg stands in the lane between Cgs and the VDDH divider; its lower head
+# goes down to a Metal2 port on the bottom edge, under the VSS rail.
 foreach {x net port} {225.0 grs G_RXSER  228.0 grh G_RXSH  231.0 gts G_TXSER  234.0 gth G_TXSH} {
     place rg $x 9.5
     rect m2 [expr {$x - 0.2}] -8.0 [expr {$x + 0.2}] -0.3
@@ -289,58 +335,62 @@ rect m7 203.8 2.1 220.7 23.2
 cut  6  203.8 2.1 220.7 19.0
 
 # Cgth: bottom plate on VB, top plate through TopMetal2 to gth
-place cgth 265.6 23.3
+place cgth 223.1 52.1
 strap 2 7 235.5 24.5 237.5 26.5
-rect m7 235.5 24.5 263.5 26.5
-foreach {a b} {243.8 263.5  268.5 287.4} {
-    rect m7 $a 1.5 $b 45.1
-    cut  6  $a 1.5 $b 45.1
+rect m7 235.5 24.5 244.4 30.0
+foreach {a b} {200.8 220.5  225.5 244.4} {
+    rect m7 $a 29.8 $b 74.4
+    cut  6  $a 29.8 $b 74.4
 }
-rect m7 243.8 1.5 287.4 6.5
 
 #--- RF bias -------------------------------------------------------------------
-# VB: TX shunt sources to Cgth's bottom plate, then up to TopMetal2 and over
-# to the two Cvb top plates in the right-hand column
-strap 3 5 202.6 37.2 244.0 41.2
-rect  m5 288.7 30.0 297.8 34.0
-strap 5 7 292.0 30.0 296.0 34.0
-rect  m7 292.0 30.0 306.3 34.0
+# VB: TX shunt sources along Metal4 above the pull-ups to Cgth's bottom
+# plate, then up Metal5 and over in TopMetal2 to the two Cvb top plates
+strap 3 4 69.7  37.45 75.6  41.5
+rect  m4  69.7  37.45 186.0 41.5
+rect  m5  182.0 37.45 200.5 41.5
+cut   4   182.07 37.52 185.93 41.43
+rect  m5  182.0 41.5  186.0 100.0
+strap 5 7 182.0 90.0  186.0 100.0
+rect  m7  182.0 90.0  244.9 100.0
 
-foreach y {29.6 91.2} { place cvb 334.1 $y }
-rect m5 304.5 -1.0 363.7 0.0
-rect m5 304.5 59.2 363.7 62.0
-foreach {a b} {305.8 331.8  336.8 362.4} {
-    rect m7 $a 1.3 $b 119.9
-    cut  6  $a 1.3 $b 58.1
-    cut  6  $a 62.7 $b 119.9
+foreach y {107.6 169.6} { place cvb 216.6 $y }
+foreach {a b} {188.3 214.3  219.3 244.9} {
+    rect m7 $a 78.8 $b 198.4
+    cut  6  $a 78.8  $b 136.4
+    cut  6  $a 140.8 $b 198.4
 }
-rect m7 331.8 114.9 336.8 119.9
 
-# Rvbt from VDDH and Rvbb to VSS, both up to VB
-place rvbt 301.5 16.0
-place rvbb 299.0 18.3
-jog 2 5 297.3 30.5
-rect m2 297.1 22.2 297.5 30.5
-rect m2 297.1 22.2 301.7 22.5
-rect m2 298.82 21.6 299.18 22.5
-rect m2 301.32 21.6 301.68 22.5
-rect m2 301.32 -8.0 301.68 10.4
-pin VDDH m2 301.32 -8.0 301.68 -7.6
-rect m2 298.82 -4.3 299.18 14.98
-jog 2 5 299.0 -4.0
+# Rvbt from VDDH and Rvbb to VSS, both up to Cgth's bottom plate
+place rvbt 242.0 16.0
+place rvbb 244.5 18.3
+rect m2 241.82 21.6 242.18 22.5
+rect m2 244.32 21.6 244.68 22.5
+rect m2 241.82 22.2 244.68 22.5
+rect m2 243.05 22.2 243.45 27.5
+jog  2 5 243.25 27.5
+rect m5 243.0  27.25 243.5 29.5
+rect m2 241.82 -8.0 242.18 10.4
+pin  VDDH m2 241.82 -8.0 242.18 -7.6
+rect m2 244.32 -4.3 244.68 14.98
+jog  2 5 244.5 -4.0
 
-# Rant from VB to the far end of the ANT strap, laid along the band's top
-place rant 176.3 35.3 90
-jog 2 3 195.84 35.3
-rect m3 195.64 35.3 196.04 37.6
-jog 2 4 156.76 35.3
-rect m4 156.56 33.6 156.96 35.3
-rect m4 156.56 33.6 203.0 34.0
-rect m4 202.6  33.6 203.0 37.6
+# Rant from VB to the ANT strap past the TX series, laid along the band's top
+place rant 104.0 44.5 90
+jog  2 3 84.46 44.5
+rect m3 84.26  34.5 84.66  44.5
+jog  2 4 123.54 44.5
+rect m4 123.34 41.0 123.74 44.5
 
 #--- VSS rail ------------------------------------------------------------------
-# Joins the Cvb bottom plates to the core's VSS under the small devices
-strap 5 6 199.5 -8.0 363.7 -1.0
+# Joins the Cvb bottom plates to the core's VSS down the right edge and
+# along the bottom, under the small devices
+strap 5 6 199.5 -8.0 252.0 -1.0
+rect  m5  246.9 -1.0 252.0 199.2
+rect  m6  247.1 -1.0 252.0 199.2
+cut   5   247.45 -0.65 251.65 198.85
+rect  m5  246.2 78.0  246.9 137.2
+rect  m5  246.2 140.0 246.9 199.2
 
 #--- Cuts, lowest level first --------------------------------------------------
 foreach level {1 2 3 4 5 6} {
@@ -351,10 +401,10 @@ foreach level {1 2 3 4 5 6} {
 }
 
 #--- Ports ---------------------------------------------------------------------
-pin ANT  m7 -4.0  28.0  0.0   40.2
-pin RXN  m7 -4.0  15.0  0.0   18.6
-pin VSS  m7 -4.0  -8.0  199.5 -7.0
-pin TXIN m7 140.0 119.4 160.0 123.4
+pin ANT  m7 -4.0 26.0  0.0  41.5
+pin RXN  m7 -4.0 15.0  0.0  18.6
+pin VSS  m7 -4.0 -8.0  199.5 -7.0
+pin TXIN m7 68.0 207.7 88.0 211.7
 
 select top cell
 puts "trsw: [box values]"

@@ -114,17 +114,22 @@ An earlier cascode bias, made from the PMOS mirror, formed a second, dead state 
 the operating-point search at ss_cold (failure 19); the present one has a single operating point and no start-up
 circuit.
 
-## 7. Metal resistance estimates
+## 7. Metal resistance
 
-Magic extracts capacitance only here, so the zap and TX paths carry hand figures of their metal resistance, placed
-at the top level beside the wire capacitance estimates. The sheets are TopMetal2 11, TopMetal1 18 and Metal5
-88 mohm/sq.
+Magic extracts capacitance only here, so the zap and TX paths carry their metal resistance as resistors at the top
+level, beside the wire capacitance estimates of the routes between blocks. The switch's share is computed from its
+drawn widths and via counts by a resistor-grid model of the straps (TopMetal2 11, TopMetal1 18, Metal3 to Metal5
+88 mohm/sq; 9 ohm a cut for Via1 to Via4, 2.2 for TopVia1, 1.1 for TopVia2, every finger column carrying an equal
+share). The routes to the pads are not drawn; they are taken as 100 um of TopMetal2, 30 um wide.
 
-| Estimate | Path | Value |
-|---|---|---|
-| Rmant | ANT pad to the switch and the RX series drains | 0.05 ohm |
-| Rmvss | RX series sources through RXN and the RX shunt to the VSS pad | 0.15 ohm |
-| Rmtx | TXIN pad to the DC block | 0.05 ohm |
+| Resistor | Path | Switch (drawn) | Pad route | Value |
+|---|---|---|---|---|
+| Rmant | ANT pad to the switch | | 0.04 ohm | 0.04 ohm |
+| Rmvss | ANT strap to the RX series drains, RX series sources through RXN and the RX shunt to the VSS strap, VSS pad | 0.043 + 0.081 ohm | 0.04 ohm | 0.17 ohm |
+| Rmtx | TXIN pad, DC block, TX series, ANT strap | 0.120 ohm | 0.04 ohm | 0.16 ohm |
+
+The zap path thus carries 0.21 ohm (budget 0.5 ohm) and the TX path 0.20 ohm (budget 0.2 ohm). The RX branch's share
+sits on the VSS side, where it also lifts RXN and the LNA gate in a zap.
 
 ## 8. Bench definitions
 
