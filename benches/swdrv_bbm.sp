@@ -34,7 +34,7 @@ XCgs    grs 0           cap_cmim w=18.3u l=18.3u
 XMrxsh  0 grh 0 0       sg13_hv_nmos w=2400u l=0.45u ng=240
 XMtxser 0 gts 0 0       sg13_hv_nmos w=2400u l=0.45u ng=240
 XMtxsh  0 gth 0 0       sg13_hv_nmos w=60u l=0.45u ng=6
-XCgth   gth 0           cap_cmim w=45u l=45u
+XCgth   G_TXSH 0        cap_cmim w=45u l=45u
 
 .control
 save v(grs) v(grh) v(gts) v(gth) i(Vvddh)

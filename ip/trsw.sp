@@ -22,10 +22,11 @@ XMtxser  TXN      gts   ANT  VSS  sg13_hv_nmos  w=10u l=0.45u m=80 as=1.9p ad=1.
 XMtxsh   TXN      gth   VB   VSS  sg13_hv_nmos  w=10u l=0.45u m=6 as=1.9p ad=1.9p ps=10.38u pd=10.38u    ; 60u, 35 ohm to VB in RX
 XRgts    G_TXSER  gts   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
 XRgth    G_TXSH   gth   VSS  rppd               w=1u     l=19.2u          ; Rg 5k
-* The 60u shunt's small gate charged through its 205k faster than the 2.4 mm
-* series gate discharged through 5k, so both were on for 20 ns at each TX to
-* RX change. A gate-source capacitor slows the shunt to the series' pace.
-XCgth    gth      VB    cap_cmim                w=45u    l=45u            ; 3 pF
+* The 60u shunt's small gate charged through its 205k far faster than the
+* series gate discharged through 5k. A capacitor on the driver side of Rg
+* slows the shunt's turn-on alone; its turn-off stays fast through the
+* driver's NMOS.
+XCgth    G_TXSH   VSS   cap_cmim                w=45u    l=45u            ; 3 pF
 XCtx     TXIN     TXN   cap_cmim                w=73u    l=73u    m=4     ; 32 pF DC block
 
 *--- RF bias --------------------------------------------------------------------

@@ -223,3 +223,36 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
   to 42 mV at ff_hot (was 26 mV). A stronger first inverter also passed the zap but fired the clamp on the ramp
   (0.59 V at ff_hot) and was dropped.
 - Run: the clamp's block bench (clamp_zap) at the five corners, with scratch variants; ramp and leak at ff_hot.
+
+## 27. The drawn switch lost far more than its schematic
+- What: the first drawing of the switch (1.1 / 2.4 / 2.4 mm) lost 3.75 dB in RX and 2.58 dB in TX on its block
+  bench at tt, against 2.25 and 1.23 dB on the schematic; in the whole front end TX loss rose to 2.45 dB at tt.
+- Cause: mostly the model, not the drawing. As one device of 240 fingers the kit's model gives the gate 35 ohm and
+  0.85 pF of overlap on each side; the drawn device, extracted finger by finger, has 0.3 ohm and 0.56 pF. A lone
+  2.4 mm series device between 50 ohm ports at ss_hot loses 1.10 dB as one device and 2.48 dB as 240 fingers, and
+  with its body on its source 0.21 dB: the channel's coupling to the grounded substrate grows with width, so the
+  best TX series is 0.6 to 0.8 mm, not the 2.4 mm that the many-finger model had suggested. The drawn straps added
+  0.3 dB in RX and 0.15 dB in TX.
+- Fix: the schematic writes every switch device one finger a copy with the shared diffusion of a drawn row, so it
+  simulates as the drawing does; the TX series is 0.8 mm, the RX series 1.4 mm (which also takes ANT's zap peak
+  from 5.54 to 5.02 V at ss_hot), and the antenna coil 3 nH. TX loss of the extracted core: 0.90 dB at tt and
+  1.15 dB at ss_hot.
+- Run: the switch's block bench (trsw_loss) on the extracted and the schematic netlists; a lone device between
+  50 ohm ports at ss_hot in scratch decks; small-signal TX loss over widths and coils; then tx, rx and hbm.
+
+## 28. The operating point fell back to a transient at ss_cold once the core was extracted
+- What: rx at ss_cold, with the extracted switch and drivers, failed gmin and source stepping again, and its
+  operating point came from the transient fallback with ESDBUS at 2.75 V.
+- Cause: Magic leaves each poly resistor's body as a net of its own, held to ground only by the extraction's 1e15 ohm
+  (7 in the switch, 60 in the drivers' Rup stripes). Newton cannot place those nodes at ss_cold.
+- Fix: 1e12 ohm from every node to ground (ngspice's rshunt) in the configuration's simulator options: 3.6 pA at
+  3.6 V, far below every current that a row reads. rx then converges by gmin stepping at every corner.
+- Run: rx and leak at ss_cold and ff_hot; scratch copies of the rx deck with and without the resistor bodies' nets.
+
+## 29. Break-before-make on the TX pair failed once the TX series shrank
+- What: with the 0.8 mm TX series, the RX-to-TX margin of the TX pair was -1.2 to -3.5 ns at every corner (extracted).
+- Cause: the 3 pF on the TX shunt's gate slowed its turn-off through 5k as much as its turn-on, and the smaller TX
+  series now turns on sooner.
+- Fix: the capacitor moves to the driver side of the gate resistor, where the driver's NMOS discharges it at once:
+  +20 to +32 ns RX to TX and +51 to +104 ns TX to RX on the schematic over the five corners.
+- Run: drv at the five corners, schematic; then the whole front end with the redrawn switch.
