@@ -297,14 +297,14 @@ rect m3 180.0  24.05 180.3  48.5
 rect m3 180.0  24.05 231.2  24.35
 
 # TX shunt bar (below the row) to a Metal2 line above the pull-ups, then down
-# and right to Rgth and Cgth
+# and right to Rgth
 rect m1 75.08  37.20 76.7   37.36
 rect m1 76.1   37.00 76.7   37.46
 rect m2 76.15  36.90 76.65  37.46
 cut  1  76.2   37.05 76.6   37.41
 rect m2 76.15  36.90 177.5  37.20
 rect m2 177.2  25.35 177.5  37.20
-rect m2 177.2  25.35 237.5  25.65
+rect m2 177.2  25.35 234.25 25.65
 
 #--- Gate resistors and ports --------------------------------------------------
 # Each Rg stands in the lane between Cgs and the VDDH divider; its lower head
@@ -334,21 +334,27 @@ strap 3 7 211.0 21.2 214.0 23.2
 rect m7 203.8 2.1 220.7 23.2
 cut  6  203.8 2.1 220.7 19.0
 
-# Cgth: bottom plate on VB, top plate through TopMetal2 to gth
+# Cgth: on the driver side of Rgth, so that it slows the shunt's turn-on
+# alone. Top plate through TopMetal2 and down Metal4 to Rgth's lower head,
+# bottom plate onto the VSS rail.
 place cgth 223.1 52.1
-strap 2 7 235.5 24.5 237.5 26.5
+strap 4 7 235.5 24.5 237.5 26.5
 rect m7 235.5 24.5 244.4 30.0
+rect m4 235.8 -0.3 236.2 24.5
+jog  2 4 236.0 -0.3
+rect m2 234.2 -0.5 236.0 -0.1
+rect m5 246.2 29.0 246.9 75.2
 foreach {a b} {200.8 220.5  225.5 244.4} {
     rect m7 $a 29.8 $b 74.4
     cut  6  $a 29.8 $b 74.4
 }
 
 #--- RF bias -------------------------------------------------------------------
-# VB: TX shunt sources along Metal4 above the pull-ups to Cgth's bottom
-# plate, then up Metal5 and over in TopMetal2 to the two Cvb top plates
+# VB: TX shunt sources along Metal4 above the pull-ups, then up Metal5 and
+# over in TopMetal2 to the two Cvb top plates
 strap 3 4 69.7  37.45 75.6  41.5
 rect  m4  69.7  37.45 186.0 41.5
-rect  m5  182.0 37.45 200.5 41.5
+rect  m5  182.0 37.45 186.0 41.5
 cut   4   182.07 37.52 185.93 41.43
 rect  m5  182.0 41.5  186.0 100.0
 strap 5 7 182.0 90.0  186.0 100.0
@@ -361,15 +367,17 @@ foreach {a b} {188.3 214.3  219.3 244.9} {
     cut  6  $a 140.8 $b 198.4
 }
 
-# Rvbt from VDDH and Rvbb to VSS, both up to Cgth's bottom plate
+# Rvbt from VDDH and Rvbb to VSS, both up, then left in Metal4 along Cgth's
+# lower edge to the VB strap
 place rvbt 242.0 16.0
 place rvbb 244.5 18.3
 rect m2 241.82 21.6 242.18 22.5
 rect m2 244.32 21.6 244.68 22.5
 rect m2 241.82 22.2 244.68 22.5
 rect m2 243.05 22.2 243.45 27.5
-jog  2 5 243.25 27.5
-rect m5 243.0  27.25 243.5 29.5
+jog  2 4 243.25 27.5
+rect m4 183.8  27.3  243.25 27.7
+rect m4 183.8  27.3  184.2  37.45
 rect m2 241.82 -8.0 242.18 10.4
 pin  VDDH m2 241.82 -8.0 242.18 -7.6
 rect m2 244.32 -4.3 244.68 14.98
