@@ -46,7 +46,7 @@ crossings: layout
 	signoff sim crossings/esd_trig.toml esd_trig_fire esd_trig_hold --corner $(CROSSINGS) --out build/crossings/esd_trig
 	signoff sim crossings/swdrv.toml bbm --corner $(CROSSINGS) --out build/crossings/swdrv
 	signoff sim crossings/clamp.toml clamp_zap --corner $(CROSSINGS) --out build/crossings/clamp
-	signoff sim crossings/trsw.toml loss --corner $(CROSSINGS) --out build/crossings/trsw
+	signoff sim crossings/trsw.toml trsw_loss --corner $(CROSSINGS) --out build/crossings/trsw
 
 layout: $(GDS)
 
