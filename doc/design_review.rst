@@ -1,8 +1,8 @@
 SwitchGuard design review
 =========================
 
-The design was reviewed three times: the plan before any circuit existed (findings F1 to F11), the plan again by
-cases worked step by step (cases 1 to 3), and the first landed circuit with short runs at one corner (R1 to R4).
+The design was reviewed three times: before any circuit existed (findings F1 to F11), again by cases worked
+step by step (cases 1 to 3), and the first landed circuit with short runs at one corner (R1 to R4).
 The table below gives each failing case, its severity, the fix or the reason for none, and the test or run that
 covers it now. "CI" is ``signoff run signoff/switchguard.toml`` at the five corners, with the switch, trigger,
 clamp and drivers extracted from their layouts and the LNA, bias, logic, coils and pads as schematics; a block's
