@@ -256,3 +256,32 @@ are schematic simulations in ngspice 45 with the IHP SG13G2 models unless a line
 - Fix: the capacitor moves to the driver side of the gate resistor, where the driver's NMOS discharges it at once:
   +20 to +32 ns RX to TX and +51 to +104 ns TX to RX on the schematic over the five corners.
 - Run: drv at the five corners, schematic; then the whole front end with the redrawn switch.
+
+## 30. Layout rule and extraction failures while drawing the core
+Each was found by `signoff run signoff/BLOCK.toml --only drc,lvs,pex` on the block named, and each fix is in its
+Magic script.
+- Trigger, pSD.i and pSD.j: with `guard 1` and `botc 0` the hv MOS generator puts the ring's implant 0.04 um from
+  the gate end where 0.4 um is needed. Fix: the generator's `set_y_to_guard` at 0.8 (0.7 in the clamp, where the same
+  rule fired 23 times).
+- Trigger, TGO.f: `set_y_to_guard 1.2` left a narrow ThickGateOx notch between the gate contact and the ring; 0.8
+  closes it.
+- Trigger, M2.c1, V2 to V4.c1, M3 and M4.c1: Magic paints only 0.005 um of metal around its via arrays. Fix: the
+  metals around the diode ring's VSS stacks are painted 0.1 um larger.
+- Trigger, Slt.c on TopMetal2: the straps over Cbus and Cdet were wider than 30 um. Fix: two strips joined at the
+  ends.
+- Trigger, pex: signoff asked for the project's own netlist of a cell with the ESD diode, holding at least half of
+  Magic's capacitance. Fix: `layout/esd_trig_extracted.sp` from Magic's own extraction of the drawing (160 of 233 fF;
+  the rest is the resistor bodies' capacitance, which the rppd model already carries).
+- Clamp, LU.d: an opened guard ring left 18 um of the driver PMOS's ring without contacts. Fix: a whole ring, with
+  the gate taken out through a via tap in Metal2.
+- Drivers, some 25 kinds of DRC error and no lv PMOS in LVS: the lv PMOS were aligned by their bottom edge and landed
+  on the VDD rail's N+ tap, which Magic read as a MOS varactor. Fix: placed by their top edge.
+- Drivers, NW.e: tap strips ran to the ends of the n-well. Fix: stopped 0.4 um short of the block's edges.
+- Switch, LVS: Magic writes rhigh without nSD, so the kit's LVS read the VB divider as rppd. Fix: `layout/extblock.py`
+  copies pSD to nSD in the rhigh cells of the GDS.
+- Switch, zap-path resistance: a single file of via2 on each 0.2 um column gave 12 mohm on ANT alone. Fix: where a
+  column has no unlike Metal2 beside it within its finger's share, it widens to 0.61 um with two via2 across.
+- Switch, M3.c1, M2.b and M2.e at the rows' right end, and M2.c1 at the ends of the tap strip's via row: the widened
+  last column and a shortened via row. Fix: the last column stays narrow; a wider Metal2 under the row.
+- Every block, a spec error: a row whose bench never uses {vdd} needs a written reason. Fix: a `reason` on each
+  block row.
