@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------
+# summary.py  Results table from signoff's values.csv files
+#-------------------------------------------------------------------------------
+import argparse
+import csv
+import os
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CONFIGS = ("signoff/switchguard.limits.toml", "signoff/switchguard.toml")
+
+
+def read_rows(root=ROOT):
+    """Every [[spec]] row of the locked limits and the project's configuration, in file order."""
+    rows = []
+    for name in CONFIGS:
+        with open(os.path.join(root, name), "rb") as f:
+            rows += tomllib.load(f).get("spec", [])
+    return rows
+
+
+def read_values(path):
+    """{row: [(where, value)]} from a values.csv; a missing file or an empty one fails."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"no values file {path}")
+    values = {}
+    with open(path) as f:
+        for line in csv.DictReader(f):
+            values.setdefault(line["row"], []).append((line["where"], float(line["value"])))
+    if not values:
+        raise ValueError(f"{path} holds no values")
+    return values
+
+
+def worst(row, points):
+    """(value, where): the least for a row with a min, else the greatest."""
+    pick = min if "min" in row and "max" not in row else max
+    return pick(points, key=lambda p: p[1])[::-1]
+
+
+def typical(row, points):
+    """The worst at the typical corner, over its samples and supply orders."""
+    tt = [p for p in points if p[0].split()[0] == "tt"]
+    return worst(row, tt)[0] if tt else None
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    text = ", ".join(parts) or "printed"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def status(row, value):
+    if value is None:
+        return "not run"
+    ok = ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+    if "min" not in row and "max" not in row:
+        return "printed"
+    return "met" if ok else "missed"
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def table(sources):
+    """Markdown table: each source gives typical, worst (where) and status columns."""
+    head = "| Row | Limit | Unit |" + "".join(f" {label} tt | {label} worst | {label} status |" for label, _ in sources)
+    rule = "|---|---|---|" + "---|---|---|" * len(sources)
+    lines = [head, rule]
+    for row in read_rows():
+        cells = [row["name"], limit_text(row), row.get("unit", "")]
+        for _, values in sources:
+            points = values.get(row["name"])
+            if not points:
+                cells += ["", "", "not run"]
+                continue
+            value, where = worst(row, points)
+            cells += [number(typical(row, points)), f"{number(value)} ({where})", status(row, value)]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Results table from values.csv files")
+    parser.add_argument("source", nargs="+", help="LABEL=PATH of a values.csv")
+    args = parser.parse_args(argv)
+    sources = []
+    for item in args.source:
+        label, _, path = item.partition("=")
+        if not path:
+            raise ValueError(f"{item!r} is not LABEL=PATH")
+        sources.append((label, read_values(path)))
+    sys.stdout.write(table(sources))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, KeyError) as e:
+        print(f"summary: {e}", file=sys.stderr)
+        sys.exit(1)
