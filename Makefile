@@ -5,6 +5,11 @@
 # make test       what CI runs: tests, layouts, signoff run on each configuration
 # make layout     every drawn block's GDS from its Magic script
 # make crossings  each block's shortest bench at the crossings (outside CI)
+# make logic      the mode logic's bench and power-up test in Icarus
+# make flow       the mode logic through the stock flow; rewrites ip/swctl.sp
+# make trim-record  trim error and yield over many mismatch samples (model)
+# make model-band  the model's NF and gain over 2.40 to 2.48 GHz at every corner
+# make plots      the datasheet's PNGs in doc/, five corners (minutes)
 # make bench BENCH=tx CORNER=ss_hot
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
@@ -13,14 +18,15 @@ LAYOUTS := $(wildcard $(BLOCKS:%=layout/%.tcl))
 GDS     := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := rx stab loop tx hbm leak ramp power main trim drv lna_rx
+BENCHES := rx stab loop tx hbm leak ramp power main trim drv lna_rx model logic flow
 CROSSINGS := ss_cold_high,ff_hot_low,ss_best_passives,ff_worst_passives
 CROSS_WHOLE := rx stab lna_rx loop drv hbm leak ramp trim tx main
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCH   ?= rx
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: sim test deps unit signoff bench layout layout-png crossings clean
+.PHONY: sim test deps unit signoff bench layout layout-png crossings logic flow trim-record model-band plots clean
 
 sim:
 	signoff sim signoff/switchguard.toml $(BENCHES) --corner tt --out build/sim
@@ -59,6 +65,24 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 	cd build/layout/$* && $(MAGIC) $(CURDIR)/layout/$*.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s build/layout/$*/$*.gds || { echo "layout: Magic wrote no build/layout/$*/$*.gds"; tail -20 build/layout/$*/magic.log; exit 1; }
 	$(PYTHON) layout/extblock.py build/layout/$*/$*.gds $@
+
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	bash flow/run.sh --write
+
+trim-record: layout
+	signoff sim signoff/switchguard.toml model --corner $(ALL_CORNERS) --out build/trim_record
+	$(PYTHON) model/trim_record.py build/trim_record/spec doc/trim_record.md \
+	  $(if $(wildcard build/signoff/switchguard/spec/values.csv),--values build/signoff/switchguard/spec/values.csv)
+
+model-band: layout
+	MODEL_BAND=1 signoff sim signoff/switchguard.toml model --corner $(ALL_CORNERS) --out build/model_band
+	$(PYTHON) model/band.py build/model_band doc/model_band.md --params model/params
+
+plots: layout trim-record
+	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

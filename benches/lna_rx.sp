@@ -32,11 +32,7 @@ Xb   IREF T0 T1 T2 T3 VBIAS VCAS VDDB 0 bias
 Xl   RXN LNA_OUT VBIAS VCAS VDDL 0 lna
 
 *--- Mixer input ------------------------------------------------------------------
-Cm   LNA_OUT mg 1p
-Rm   mg mb 20k
-Vmb  mb 0 0.45
-Xmix md mg 0 0 sg13_lv_nmos w=16u l=0.13u
-Vmd  md 0 0.6
+.include benches/mixer_load.sp
 
 .control
 op

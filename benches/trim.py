@@ -2,26 +2,33 @@
 #-------------------------------------------------------------------------------
 # trim.py  LNA bias trim search and held-code error
 #-------------------------------------------------------------------------------
-# Search at 27 C and 1.2 V over the 16 codes, then hold the code at the corner.
-# A second ngspice run of the same seed repeats the search point first, which
-# proves that the mismatch sample is the same.
+# The code comes from one current at the mid code (27 C, 1.2 V) through the
+# production trim script, and is held at the corner. A second ngspice run of
+# the same seed repeats the search point first, which proves that the
+# mismatch sample is the same.
 import math
 import os
 import random
+import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.dirname(HERE))
 from spicerun import parse_figures, run  # noqa: E402
+from model import trim as law  # noqa: E402
 
-TARGET_A = 5.0e-3        # the LNA's design current
-IREF_A = 50e-6           # bench reference current, flat in temperature
-REF_RESISTANCE = "10meg"   # the reference's output resistance
-REF_SPREAD = 0.05        # the reference's accuracy: +-5 %, uniform
-SEARCH_TEMP_C = 27.0
-SEARCH_VDD_V = 1.2
-N_CODES = 16
-MID_CODE = 8             # TRIM3..0 = 1000: the untrimmed code
-SAME_SAMPLE_TOL = 1e-6   # relative: the hold run's repeat of the search point must agree this closely
+TRIM_TOOL = os.path.join(os.path.dirname(HERE), "tools", "trim.py")
+
+TARGET_A        = law.TARGET_A
+IREF_A          = law.IREF_A      # bench reference current, flat in temperature
+REF_SPREAD      = law.REF_SPREAD
+N_CODES         = law.N_CODES
+MID_CODE        = law.MID_CODE
+REF_RESISTANCE  = "10meg"         # the reference's output resistance
+SEARCH_TEMP_C   = 27.0
+SEARCH_VDD_V    = 1.2
+SAME_SAMPLE_TOL = 1e-6            # relative: the hold run's repeat of the search point must agree this closely
 
 
 def ref_current(seed):
@@ -81,26 +88,45 @@ def deck(header, netlist, iref, points):
     return "\n".join(lines)
 
 
+def production_code(i_mid):
+    """The code that tools/trim.py gives for one current at the mid code, as on a tester."""
+    result = subprocess.run([sys.executable, TRIM_TOOL, f"{i_mid * 1e3:.6f}"], capture_output=True, text=True,
+                            timeout=60)
+    if result.returncode != 0:
+        raise RuntimeError(f"tools/trim.py: exit {result.returncode}: {result.stderr.strip()}")
+    code = parse_figures(result.stdout, ["code"])["code"]
+    if code != int(code) or not 0 <= code < N_CODES:
+        raise RuntimeError(f"tools/trim.py gave code {code}")
+    return int(code)
+
+
 def main():
     env = os.environ
     header, netlist, workdir = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
-    temp, vdd, seed = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]), int(env["SIGNOFF_SEED"])
+    temp, vdd, seed = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]), env.get("SIGNOFF_SEED", "")
     for f in (header, netlist):
         if not os.path.isfile(f):
             raise RuntimeError(f"missing {f}")
-    iref = ref_current(seed)
 
+    # a run with no mismatch sample takes the reference at its nominal value
+    iref = ref_current(int(seed)) if seed.strip() else IREF_A
+
+    # every code at the search point; code 0 again after 15 resets: same sample
     pts = [(f"isearch{c}", c, SEARCH_TEMP_C, SEARCH_VDD_V) for c in range(N_CODES)]
-    pts.append(("iagain0", 0, SEARCH_TEMP_C, SEARCH_VDD_V))  # code 0 again after 15 resets: same sample
+    pts.append(("iagain0", 0, SEARCH_TEMP_C, SEARCH_VDD_V))
     log = run(workdir, "search", deck(header, netlist, iref, pts))
     fig = parse_figures(log, [p[0] for p in pts])
     currents = {c: fig[f"isearch{c}"] for c in range(N_CODES)}
     if abs(fig["iagain0"] - currents[0]) / currents[0] > SAME_SAMPLE_TOL:
         raise RuntimeError(f"reset changed the sample: {fig['iagain0']} vs {currents[0]}")
-    code = pick_code(currents, TARGET_A)
+
+    # production code from the mid code alone; the full search beside it
+    code = production_code(currents[MID_CODE])
+    code_search = pick_code(currents, TARGET_A)
 
     pts = [("irepeat", code, SEARCH_TEMP_C, SEARCH_VDD_V),
            ("iheld", code, temp, vdd),
+           ("iheldsearch", code_search, temp, vdd),
            ("imid", MID_CODE, temp, vdd)]
     log = run(workdir, "hold", deck(header, netlist, iref, pts))
     fig = parse_figures(log, [p[0] for p in pts])
@@ -109,12 +135,16 @@ def main():
         raise RuntimeError(f"hold run is not the search's sample: {fig['irepeat']} vs {currents[code]}")
 
     print(f"iref_ua = {iref * 1e6:.4f}")
+    print(f"i_mid_ma = {currents[MID_CODE] * 1e3:.5f}")
     print(f"i_search_ma = {currents[code] * 1e3:.5f}")
     print(f"i_held_ma = {fig['iheld'] * 1e3:.5f}")
     print(f"same_sample_rel = {same:.3e}")
     print(f"err_pct = {err_pct(fig['iheld'], TARGET_A):.4f}")
+    print(f"err_search_pct = {err_pct(fig['iheldsearch'], TARGET_A):.4f}")
     print(f"pre_err_pct = {err_pct(fig['imid'], TARGET_A):.4f}")
     print(f"code = {code}")
+    print(f"code_search = {code_search}")
+    print(f"dnl_lsb = {law.dnl_lsb([currents[c] for c in range(N_CODES)]):.4f}")
 
 
 if __name__ == "__main__":

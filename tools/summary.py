@@ -87,10 +87,54 @@ def table(sources):
     return "\n".join(lines) + "\n"
 
 
+#--- Model's own figures ------------------------------------------------------------
+MODEL_FIGURES = (                   # row, the model bench's figure, what the figure is
+    ("rx_gain",    "gain_model_db",      "model's gain"),
+    ("rx_nf",      "nf_model_db",        "model's noise figure"),
+    ("model_nf",   "nf_err_db",          "model against transistors"),
+    ("trim_error", "trim_err_model_pct", "model's 99.7th percentile of 2000 draws"),
+)
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+
+
+def model_values(spec_dir):
+    """{row: [(corner, value)]} from the model bench's command.log at each corner of a run."""
+    values = {}
+    for corner in CORNERS:
+        log = os.path.join(spec_dir, "model", corner, "command.log")
+        if not os.path.isfile(log):
+            raise FileNotFoundError(f"no model run {log}")
+        with open(log) as f:
+            found = dict(line.split(" = ", 1) for line in f.read().splitlines() if " = " in line)
+        for row, figure, _ in MODEL_FIGURES:
+            if figure not in found:
+                raise ValueError(f"{log}: missing figure {figure}")
+            values.setdefault(row, []).append((corner, float(found[figure])))
+    return values
+
+
+def model_table(spec_dir):
+    rows = {row["name"]: row for row in read_rows()}
+    values = model_values(spec_dir)
+    lines = ["| Row | Model figure | Limit | Unit | tt | Worst | Status |", "|---|---|---|---|---|---|---|"]
+    for name, _, about in MODEL_FIGURES:
+        row, points = rows[name], values[name]
+        value, where = worst(row, points)
+        lines.append(f"| {name} | {about} | {limit_text(row)} | {row.get('unit', '')} | "
+                     f"{number(typical(row, points))} | {number(value)} ({where}) | {status(row, value)} |")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table from values.csv files")
-    parser.add_argument("source", nargs="+", help="LABEL=PATH of a values.csv")
+    parser.add_argument("source", nargs="*", help="LABEL=PATH of a values.csv")
+    parser.add_argument("--model", help="spec folder of a run of the model bench: print the model's table")
     args = parser.parse_args(argv)
+    if args.model:
+        sys.stdout.write(model_table(args.model))
+        return 0
+    if not args.source:
+        raise ValueError("no values.csv given")
     sources = []
     for item in args.source:
         label, _, path = item.partition("=")

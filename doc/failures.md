@@ -285,3 +285,15 @@ Magic script.
   last column and a shortened via row. Fix: the last column stays narrow; a wider Metal2 under the row.
 - Every block, a spec error: a row whose bench never uses {vdd} needs a written reason. Fix: a `reason` on each
   block row.
+
+## 31. The mode logic through the stock flow
+- The platform's power grid stopped the floorplan (PDN-0185): its TopMetal straps need a core over 53.6 um wide,
+  and this core is 25 um. Fix: `flow/pdn.tcl` with the ring and Metal1 rails only.
+- The core's lower edge moved from 17.64 to 18.90 um (IFP-0028). Fix: core edges on the 3.78 um row pitch.
+- KLayout DRC of the bare block gave 13 errors, every one a metal or fill density rule. Fill is drawn over the
+  whole chip, so `flow/run.sh` runs the deck with `densityRules=false`; every other rule gives 0 errors.
+- The resizer picked `sg13g2_inv_2` for the inverter that drives two output buffers, so the routed netlist has a
+  cell that the analog benches did not yet know. Fix: `sg13g2_inv_2` in the cell list of `signoff/switchguard.toml`.
+  The drv bench at tt (`signoff sim signoff/switchguard.toml drv --corner tt`, schematic) gave break-before-make
+  margins of 74.34, 68.19, 22.90 and 77.18 ns with the routed netlist, against 74.29, 68.23, 22.84 and 77.25 ns
+  with the hand-placed one.
