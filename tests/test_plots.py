@@ -65,7 +65,11 @@ def test_wrdata_garbled(tmp_path, text, says):
 
 
 def test_missing_run_exits_non_zero(tmp_path, capsys):
-    assert plots.main(["--reuse", "--out", str(tmp_path), "--doc", str(tmp_path)]) == 1
+    # a good values.csv at every corner, so that the missing run is what fails
+    every = "row,where,value,unit,netlist\n" + "".join(
+        f"{row},{corner},1.0,dB,schematic\n" for row in ("tx_il", "main_tx") for corner in plots.CORNERS)
+    values = write(tmp_path, "values.csv", every)
+    assert plots.main(["--reuse", "--out", str(tmp_path), "--doc", str(tmp_path), "--values", str(values)]) == 1
     assert "no data file" in capsys.readouterr().err
 
 

@@ -105,7 +105,9 @@ surplus to VBIAS against a fixed 25 uA, so VBIAS integrates on 20 pF until the r
     I_rep = 9.75 I_t - I_s,    I_t = IREF (38.5 + code) / 43.5,    I_LNA = 10 I_rep
     step  = 1 / (38.5 + 7.5 - I_s / (9.75 IREF / 43.5)) = 2.28 % of the code-7.5 current
 
-Codes 0 and 15 sit about 17 % either side of the mid current. X is held at VDD - 0.25 V by Mg and Rg at Msh's
+Codes 0 and 15 sit 18.2 % below and 16.1 % above the mid-code current (the model bench at tt). Production trim
+(`tools/trim.py`) measures the LNA current once at the mid code (1000) at 27 C and 1.2 V and solves this law for
+the code, so no search over the codes is needed on a tester. X is held at VDD - 0.25 V by Mg and Rg at Msh's
 current density, so M2r's drain follows M2's (VDD) and the held code tracks supply and temperature. The loop's
 crossover is 15 to 29 MHz with 64 to 73 degrees of phase margin at codes 0 and 15 over the five corners and the
 crossings (loop).
