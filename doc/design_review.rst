@@ -43,8 +43,12 @@ CI run named in the README.
    * - F5
      - The held trim code drifts over supply and temperature, and the replica's mismatch overruns the range.
      - Serious
-     - Cascoded 1:10 replica at the LNA's levels, a DAC of separate unit instances, a range of about 17 % each way.
-     - trim_error, five corners by 20 samples (3.37 % worst); trim at the crossings (doc/crossings.md).
+     - Cascoded 1:10 replica at the LNA's levels, a DAC of separate unit instances. The reach is -18.2 % and
+       +16.1 % of the mid-code current (model bench, tt), short of the planned 17 % upward; the error before trim
+       reached 11.2 % over 100 samples, well inside it. Production trim picks the code from one mid-code current.
+     - trim_error with the production trim script, five corners by 20 samples; trim_dnl; the end codes in
+       tests/test_trim_tool.py; trim at the crossings (doc/crossings.md); the model's record over 10000 draws a
+       corner (doc/trim_record.md).
    * - F6
      - With VDD low the drivers have no safe state.
      - Serious
@@ -99,9 +103,9 @@ CI run named in the README.
      - Serious
      - The tester is set to the nominal 0.670 A into a short; the zap path runs in the top metals, its resistance
        from the drawn widths carried at the top level (0.21 ohm); RX series 1.4 mm.
-     - hbm at ss_hot: 5.03 V with the extracted switch (CI); 5.64 V at 0.737 A on the schematic with 1.1 mm
-       (``signoff sim signoff/switchguard.toml hbm --corner ss_hot --at vzap=1100``); tests/test_hbm.py holds the
-       tester at 0.670 A.
+     - hbm at ss_hot: 5.03 V with the extracted core (CI); 5.31 V at 0.733 A with the extracted core
+       (``signoff sim signoff/switchguard.toml hbm --corner ss_hot --at vzap=1100``; 5.64 V on the schematic of
+       the earlier 1.1 mm RX series); tests/test_hbm.py holds the tester at 0.670 A.
    * - R2
      - TX loss 1.51 dB at ss_hot with 0.5 ohm in the TX path.
      - Serious

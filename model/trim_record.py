@@ -66,7 +66,8 @@ def record(run_dir, bench, values_csv, command):
         f"Each corner's model draws {SAMPLES} samples (seed {SEED}) of the reference (uniform, +-5 %), of the",
         "replica and mirror ratio and of each DAC unit (Pelgrom sigmas from the kit's mismatch at the gm/I of",
         "the block runs), picks the code from the mid-code current with the nominal DAC law, and holds it over",
-        "the corner's drift. The figures come from the model.",
+        "the corner's drift. The figures come from the model, except the last column, which is the worst of the",
+        f"20 transistor samples of the trim_error row in {values_csv or 'no signoff run (not given)'}.",
         "",
         "| Corner | I mid (mA) | step (%) | DNL (LSB) | drift (%) | sigma ratio (%) | sigma unit (%) "
         "| median (%) | 99.7 % (%) | worst (%) | yield at 4 % | transistors, 20 samples, worst (%) |",

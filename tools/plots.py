@@ -243,7 +243,7 @@ def plot_hbm(out, png):
     save(figure, png)
 
 
-def plot_tx_loss(values, png):
+def plot_tx_loss(values, png, run=None):
     found, netlists = read_values(values, list(TX_ROWS), CORNERS)
     figure, (axes,) = new_figure(3.6)
     places = np.arange(len(CORNERS))
@@ -266,11 +266,11 @@ def plot_tx_loss(values, png):
     values = Path(values)
     cells = values.parent / "tx" / "tt" / "cells.spice"
     netlist = netlist_source(cells) if cells.is_file() else f"{', '.join(sorted(netlists))} (values.csv)"
-    caption(figure, f"rows tx_il and main_tx of {shown(values)}", netlist)
+    caption(figure, f"rows tx_il and main_tx of {run or shown(values)}", netlist)
     save(figure, png)
 
 
-def plot_trim(values, record, png):
+def plot_trim(values, record, png, run=None):
     """Error after trim: the transistor samples of a signoff run beside the model's draws at each corner."""
     samples, netlists = {}, set()
     if not Path(values).is_file():
@@ -305,7 +305,7 @@ def plot_trim(values, record, png):
     axes[0].set_title("Error after trim, code from the mid-code current at 27 C and 1.2 V, 4 % limit dashed",
                       fontsize=9)
     figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.2, hspace=0.15)
-    caption(figure, f"row trim_error of {shown(Path(values))} (20 samples a corner); model, "
+    caption(figure, f"row trim_error of {run or shown(Path(values))} (20 samples a corner); model, "
             f"{trim_record.SAMPLES} draws a corner, from {shown(Path(record))} (make trim-record)",
             f"{', '.join(sorted(netlists))} bias and LNA; model from their block runs")
     save(figure, png)
@@ -318,6 +318,7 @@ def main(argv=None):
                                      "datasheet's PNGs in doc/.")
     parser.add_argument("--out", default="build/plots", help="signoff sim's folder, relative to the project root")
     parser.add_argument("--values", default=VALUES, help="values.csv with rows tx_il and main_tx")
+    parser.add_argument("--values-run", help="the run that wrote --values, for the captions")
     parser.add_argument("--doc", default="doc", help="folder for the PNGs")
     parser.add_argument("--record", default=TRIM_RECORD, help="spec folder of make trim-record's model runs")
     parser.add_argument("--reuse", action="store_true", help="draw from the runs already in --out")
@@ -334,8 +335,8 @@ def main(argv=None):
         plot_rx_band(args.out, doc / "plot_rx_band.png")
         plot_s11(args.out, doc / "plot_s11.png")
         plot_hbm(args.out, doc / "plot_hbm.png")
-        plot_tx_loss(values, doc / "plot_tx_loss.png")
-        plot_trim(values, ROOT / args.record, doc / "plot_trim.png")
+        plot_tx_loss(values, doc / "plot_tx_loss.png", args.values_run)
+        plot_trim(values, ROOT / args.record, doc / "plot_trim.png", args.values_run)
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -42,11 +42,12 @@ The pictures are written by `layout/render.py` (`make layout-png`).
 
 The table below gives every row of the specification and the project's own rows, typical and worst of the five
 corners, from two runs of this revision. The schematic columns come from `signoff sim signoff/switchguard.toml rx
-stab loop tx hbm leak ramp power main trim drv --schematic --out build/schematic`, with every block as its
-schematic. The extracted columns come from CI (`.ci/run` on a clean clone, `signoff run
-signoff/switchguard.toml`), where the switch, trigger and detector, clamp and drivers are their extracted layouts
-and the LNA, bias, logic, coils and pads stay schematic. Rows marked pending are in `signoff/pending` and were not
-run. The table is written by `tools/summary.py` from the two runs' `spec/values.csv`.
+stab loop tx hbm leak ramp power main trim drv model --schematic --out build/schematic`, with every block as its
+schematic; the logic's rows were not part of that run. The extracted columns come from CI (`.ci/run` on a clean
+clone, `signoff run signoff/switchguard.toml`, SIGNOFF PASS), where the switch, trigger and detector, clamp and
+drivers are their extracted layouts and the LNA, bias, coils, pads and routed logic are netlists. The table is
+written by `tools/summary.py` from the two runs' `spec/values.csv`. The model's own figures, its records and the
+plots are in the datasheet, `doc/datasheet.md`.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Schematic status | Extracted tt | Extracted worst | Extracted status |
 |---|---|---|---|---|---|---|---|---|
@@ -65,31 +66,33 @@ run. The table is written by `tools/summary.py` from the two runs' `spec/values.
 | hbm_gate | <= 3 | V | 1.15 | 1.152 (ss_cold) | met | 0.9705 | 0.9705 (tt) | met |
 | leakage | <= 2 | uA | 0.09699 | 0.3462 (ff_cold temp=125 vddh=3.6) | met | 0.09708 | 0.3438 (ff_cold temp=125 vddh=3.6) | met |
 | clamp_ramp | <= 0.25 | V | 0.03538 | 0.04167 (ff_hot) | met | 0.04406 | 0.05006 (ff_hot) | met |
-| trim_error | <= 4 | % | 1.155 | 3.373 (ff_hot sample 18) | met | 1.155 | 3.373 (ff_hot sample 18) | met |
+| trim_error | <= 4 | % | 1.286 | 3.715 (ff_hot sample 13) | met | 1.286 | 3.715 (ff_hot sample 13) | met |
 | trim_before | printed (stretch) | % | 10.28 | 11.18 (ss_cold sample 4) | printed | 10.28 | 11.18 (ss_cold sample 4) | printed |
 | power_rx | <= 13 | mW | 7.005 | 7.005 (tt) | met | 7.005 | 7.005 (tt) | met |
 | main_rx_tt | >= 10 | dB | 20.82 | 20.82 (tt) | met | 20.84 | 20.84 (tt) | met |
 | main_rx | >= 10 | dB | 20.82 | 19.25 (ff_hot) | met | 20.84 | 19.31 (ff_hot) | met |
 | main_tx_tt | <= 1.5 | dB | 0.9061 | 0.9061 (tt) | met | 0.9116 | 0.9116 (tt) | met |
 | main_tx | <= 1.5 | dB | 0.9061 | 1.109 (ss_hot) | met | 0.9116 | 1.154 (ss_hot) | met |
-| model_nf | <= 0.5 | dB | | | pending | | | pending |
-| logic_bench | <= 0 |  | | | pending | | | pending |
-| logic_reset | <= 0 |  | | | pending | | | pending |
-| flow_setup | >= 0 | ns | | | pending | | | pending |
-| flow_hold | >= 0 | ns | | | pending | | | pending |
-| flow_route | <= 0 |  | | | pending | | | pending |
-| bbm_rx_to_tx | >= 0 | ns | 95.71 | 77.06 (ff_cold) | met | 74.29 | 59.44 (ff_cold) | met |
-| bbm_tx_to_rx | >= 0 | ns | 68.35 | 33.57 (ff_hot) | met | 68.23 | 39.17 (ff_hot) | met |
-| bbm_tx_pair_rx_to_tx | >= 0 | ns | 25.28 | 20.43 (ff_cold) | met | 22.84 | 18.43 (ff_cold) | met |
-| bbm_tx_pair_tx_to_rx | >= 0 | ns | 72.77 | 50.68 (ff_cold) | met | 77.25 | 54.68 (ff_cold) | met |
+| model_nf | <= 0.5 | dB | 0.0012 | 0.0018 (ff_cold) | met | 0.0043 | 0.0071 (ff_hot) | met |
+| logic_bench | <= 0 |  |  |  | not run | 0 | 0 (tt) | met |
+| logic_reset | <= 0 |  |  |  | not run | 0 | 0 (tt) | met |
+| flow_setup | >= 0 | ns |  |  | not run | 5.654 | 5.654 (tt) | met |
+| flow_hold | >= 0 | ns |  |  | not run | 0.2086 | 0.2086 (tt) | met |
+| flow_route | <= 0 |  |  |  | not run | 0 | 0 (tt) | met |
+| bbm_rx_to_tx | >= 0 | ns | 95.76 | 77.08 (ff_cold) | met | 74.34 | 59.45 (ff_cold) | met |
+| bbm_tx_to_rx | >= 0 | ns | 68.29 | 33.54 (ff_hot) | met | 68.19 | 39.14 (ff_hot) | met |
+| bbm_tx_pair_rx_to_tx | >= 0 | ns | 25.34 | 20.47 (ff_cold) | met | 22.9 | 18.47 (ff_cold) | met |
+| bbm_tx_pair_tx_to_rx | >= 0 | ns | 72.71 | 50.63 (ff_cold) | met | 77.18 | 54.65 (ff_cold) | met |
 | tx_settled_ant | <= 2 | mV/us | 0.1146 | 0.2663 (ss_hot) | met | 0.1419 | 0.6297 (ff_hot) | met |
 | tx_settled_bus | <= 2 | mV/us | 0.02509 | 0.04398 (ff_hot) | met | 0.01987 | 0.02647 (ff_hot) | met |
 | tx_ant_trough_vswr2 | >= 0 | V |  | 0.1535 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |  | 0.1531 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
 | tx_ant_trough | >= 0 | V | 0.4795 | 0.3676 (ss_cold) | met | 0.4791 | 0.3687 (ss_cold) | met |
+| trim_dnl | <= 0.5 | LSB | 0.01 | 0.0162 (ff_cold) | met | 0.01 | 0.0162 (ff_cold) | met |
 
-The planted faults are caught: `clamp_rc_swapped` (the clamp detector's R and C in each other's place) fails LVS in
-`signoff run signoff/clamp.toml`, and `trsw_shunt_source_via` (a missing via row in the RX shunt's source strap)
-fails LVS in `signoff run signoff/trsw.toml`.
+The planted faults are caught in CI: `clamp_rc_swapped` (the clamp detector's R and C in each other's place) fails
+LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the RX shunt's source strap) fails LVS in
+`signoff/trsw.toml`, `bias_dac_msb_unit` (the trim DAC's top bit one unit short) fails `trim_dnl`, and
+`swctl_txser_follows_rx_sel` (EN_TXSER on the wrong polarity) fails `logic_bench`.
 
 ## Commands
 
