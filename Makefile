@@ -28,7 +28,7 @@ PYTHON  ?= python3
 
 .PHONY: sim test deps unit signoff bench layout layout-png crossings logic flow trim-record model-band plots clean
 
-sim:
+sim: layout
 	signoff sim signoff/switchguard.toml $(BENCHES) --corner tt --out build/sim
 	@cat build/sim/spec/table.md
 
@@ -43,7 +43,7 @@ unit:
 signoff:
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
-bench:
+bench: layout
 	signoff sim signoff/switchguard.toml $(BENCH) --corner $(CORNER)
 
 crossings: layout
