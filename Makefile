@@ -7,7 +7,8 @@
 # make crossings  each block's shortest bench at the crossings (outside CI)
 # make logic      the mode logic's bench and power-up test in Icarus
 # make flow       the mode logic through the stock flow; rewrites ip/swctl.sp
-# make trim-record  trim error and yield over many mismatch samples (model)
+# make trim-population  200 transistor samples of the trim at ff_hot and ff_cold (minutes)
+# make trim-record  the trim model fitted to transistor samples, beside the population
 # make model-band  the model's NF and gain over 2.40 to 2.48 GHz at every corner
 # make plots      the datasheet's PNGs in doc/, five corners (minutes)
 # make bench BENCH=tx CORNER=ss_hot
@@ -25,8 +26,11 @@ ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 BENCH   ?= rx
 CORNER  ?= tt
 PYTHON  ?= python3
+JOBS    ?= 2
+TRIM_FIT        ?= build/trim_record
+TRIM_POPULATION ?= build/trim_population
 
-.PHONY: sim test deps unit signoff bench layout layout-png crossings logic flow trim-record model-band plots clean
+.PHONY: sim test deps unit signoff bench layout layout-png crossings logic flow trim-population trim-record model-band plots clean
 
 sim:
 	signoff sim signoff/switchguard.toml $(BENCHES) --corner tt --out build/sim
@@ -72,10 +76,18 @@ logic:
 flow:
 	bash flow/run.sh --write
 
+# signoff sim exits non-zero on a missed row, and a part past the limit is what the
+# population is for: go on, and let trim_record.py refuse a sample without its figures
+trim-population: layout
+	signoff sim signoff/switchguard.toml trim --corner ff_hot,ff_cold --samples 200 -j $(JOBS) --out $(TRIM_POPULATION) \
+	  || echo "trim-population: a row is missed above; the samples stand for make trim-record"
+
+# a draw of its own (--seed 2) for the fit, so that the population checks the model
 trim-record: layout
-	signoff sim signoff/switchguard.toml model --corner $(ALL_CORNERS) --out build/trim_record
-	$(PYTHON) model/trim_record.py build/trim_record/spec doc/trim_record.md \
-	  $(if $(wildcard build/signoff/switchguard/spec/values.csv),--values build/signoff/switchguard/spec/values.csv)
+	@test -d $(TRIM_POPULATION)/spec/trim || { echo "trim-record: no $(TRIM_POPULATION); run make trim-population first"; exit 1; }
+	signoff sim signoff/switchguard.toml trim --corner $(ALL_CORNERS) --samples 50 --seed 2 -j $(JOBS) --out $(TRIM_FIT) \
+	  || echo "trim-record: a row is missed above; the samples stand for the fit"
+	$(PYTHON) model/trim_record.py $(TRIM_FIT)/spec $(TRIM_POPULATION)/spec doc/trim_record.md
 
 model-band: layout
 	MODEL_BAND=1 signoff sim signoff/switchguard.toml model --corner $(ALL_CORNERS) --out build/model_band

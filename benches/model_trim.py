@@ -91,7 +91,23 @@ def trim_parameters(header, netlist, workdir, temp, vdd):
     sigma_replica = law.ratio_sigma(sigma["m1"], sigma["m1r"])
     sigma_mirror = law.ratio_sigma(sigma["mpr"], sigma["mpo"], sigma["mn0"], sigma["mnb"])
     sigma_ratio = law.ratio_sigma(sigma_replica, sigma_mirror)
-    errors = sorted(law.trimmed_errors(MC_SAMPLES, MC_SEED, i_mid, sigma_ratio, sigma["unit"], drift))
+
+    # one nominal run shows no drift spread and no slopes; the span moves with its units alone
+    span_units = sum(law.BIT_UNITS)
+    law_span = law.relative_current(law.N_CODES - 1) - law.relative_current(0)
+    fit = {
+        "mid_a": i_mid,
+        "ratio_sd": sigma_ratio,
+        "step_mean": (search[-1] - search[0]) / i_mid / law_span - 1.0,
+        "step_slope": 0.0,
+        "step_sd": sigma["unit"] / math.sqrt(span_units),
+        "unit_sd": sigma["unit"],
+        "drift_mean": drift,
+        "drift_slope": 0.0,
+        "drift_sd": 0.0,
+        "bit_units": list(law.BIT_UNITS),
+    }
+    errors = sorted(part[0] for part in law.draw_parts(MC_SAMPLES, MC_SEED, fit))
     return {
         "trim_mid_ma": i_mid * 1e3,
         "trim_step_pct": step * 100,

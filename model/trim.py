@@ -60,6 +60,14 @@ def trim_range():
 
 
 #--- Code choice --------------------------------------------------------------------
+AIM = 0.0                           # 27 C target over TARGET_A, minus 1: centres the drift over the corners
+
+
+def aimed_target(target=TARGET_A):
+    """The current that trim aims for at 27 C and 1.2 V: target (1 + AIM)."""
+    return target * (1.0 + AIM)
+
+
 def ideal_units(i_mid, target=TARGET_A):
     """Solve target = i_mid n(code) / n(MID_CODE) for the DAC's units:
     u = (n(MID_CODE) target / i_mid + SINK_UNITS) / PMOS_GAIN - BASE_UNITS.
@@ -72,9 +80,52 @@ def ideal_units(i_mid, target=TARGET_A):
 
 
 def code_from_mid_current(i_mid, target=TARGET_A):
-    """Production trim from one current at the mid code: ideal_units rounded, clipped to 0..15."""
+    """First pick from the mid-code current alone: the code nearest ideal_units, within 0..15."""
     u = ideal_units(i_mid, target)
-    return min(N_CODES - 1, max(0, int(math.floor(u + 0.5))))
+    return min(range(N_CODES), key=lambda code: (abs(units(code) - u), code))
+
+
+def unit_slope(i_mid, code, i_code):
+    """Current of one DAC unit, from the readings at the mid code and at `code`.
+
+    At the mid code itself the two readings say nothing of the slope, and the
+    law's i_mid PMOS_GAIN / n(MID_CODE) stands in.
+    """
+    for name, value in (("mid-code current", i_mid), ("current", i_code)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value!r} is not a positive number")
+    if units(code) == units(MID_CODE):
+        return i_mid * PMOS_GAIN / pg_units(MID_CODE)
+    slope = (i_code - i_mid) / (units(code) - units(MID_CODE))
+    if slope <= 0:
+        raise ValueError(f"the current at code {code} ({i_code:.6g}) does not follow the DAC from the "
+                         f"mid code ({i_mid:.6g})")
+    return slope
+
+
+def nearest_code(i_mid, code, i_code, target=TARGET_A):
+    """Final pick: the code nearest the target on the line through both readings.
+
+    Mostly this is the code read or a neighbour; a tie keeps the code read.
+    """
+    slope = unit_slope(i_mid, code, i_code)
+    return min(range(N_CODES), key=lambda k: (abs(i_code + slope * (units(k) - units(code)) - target),
+                                              k != code, k))
+
+
+def in_reach(i_mid, code, i_code, target=TARGET_A):
+    """Whether the target lies within half a step of the DAC's span, on the line through both readings."""
+    slope = unit_slope(i_mid, code, i_code)
+    bottom = i_code + slope * (units(0) - units(code))
+    top = i_code + slope * (units(N_CODES - 1) - units(code))
+    return bottom - 0.5 * slope * BIT_UNITS[0] <= target <= top + 0.5 * slope * BIT_UNITS[0]
+
+
+def production_trim(read, target=TARGET_A):
+    """The production trim on a part whose current at a code is read(code): (final code, code read second)."""
+    i_mid = read(MID_CODE)
+    first = code_from_mid_current(i_mid, target)
+    return nearest_code(i_mid, first, read(first), target), first
 
 
 def dnl_lsb(currents):
@@ -110,27 +161,78 @@ def ratio_sigma(*sigmas):
     return math.sqrt(sum(s * s for s in sigmas))
 
 
-#--- Error after trim -------------------------------------------------------------
-def trimmed_errors(samples, seed, i_mid, sigma_ratio, sigma_unit, drift, target=TARGET_A):
-    """Error after production trim, in %, for each of `samples` draws.
+#--- Parts drawn from a corner's fit -----------------------------------------------
+# A fit holds, for one corner, the mean mid-code current at 27 C and 1.2 V with the
+# nominal reference, and how the transistor samples spread about it. The span and
+# the drift follow the part's ratio e (its mid-code current over the mean, minus 1)
+# on a line, and scatter about that line.
+FIT_KEYS = (
+    "mid_a",          # mean mid-code current at IREF_A, 27 C, 1.2 V
+    "ratio_sd",       # sd of e
+    "step_mean",      # the DAC's span over the law's, minus 1, at e = 0
+    "step_slope",     # its change with e
+    "step_sd",        # its scatter about the line
+    "unit_sd",        # one unit's relative sd in a bit's weight
+    "drift_mean",     # held code's current at the corner over its 27 C current, minus 1, at e = 0
+    "drift_slope",
+    "drift_sd",
+    "bit_units",      # mean weight of each bit in units, summing to the DAC's span
+)
 
-    I(code) = i_mid (IREF / IREF_A) (1 + e_ratio) n'(code) / n(MID_CODE), where i_mid is
-    the nominal mid-code current at the corner's process, IREF lies within
-    +-REF_SPREAD, e_ratio has sigma_ratio, and n' takes each DAC unit with
-    sigma_unit (bit k is the sum of its own units). The code comes from the
-    mid-code current with the nominal law, and the held current moves by
-    `drift` (relative) over supply and temperature.
+
+def check_fit(fit):
+    """A fit with every key, finite numbers, a positive current and no negative sd; else ValueError."""
+    missing = [key for key in FIT_KEYS if key not in fit]
+    if missing:
+        raise ValueError(f"fit lacks {', '.join(missing)}")
+    numbers = [fit[key] for key in FIT_KEYS if key != "bit_units"] + list(fit["bit_units"])
+    if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in numbers):
+        raise ValueError(f"fit holds a value that is not a finite number: {fit}")
+    if len(fit["bit_units"]) != len(BIT_UNITS):
+        raise ValueError(f"fit has {len(fit['bit_units'])} bit weights, not {len(BIT_UNITS)}")
+    if fit["mid_a"] <= 0 or min(fit["ratio_sd"], fit["step_sd"], fit["unit_sd"], fit["drift_sd"]) < 0:
+        raise ValueError(f"fit has a current that is not positive or a negative sd: {fit}")
+
+
+def drawn_currents(i_mid, step, weights):
+    """I(code) = i_mid (1 + step PMOS_GAIN (w(code) - w(MID_CODE)) / n(MID_CODE)) for the 16 codes.
+
+    w(code) sums the drawn bit weights in units, and step is the DAC's span
+    over the law's.
     """
+    def w(code):
+        return sum(weight for k, weight in enumerate(weights) if (code >> k) & 1)
+
+    return [i_mid * (1.0 + step * PMOS_GAIN * (w(code) - w(MID_CODE)) / pg_units(MID_CODE))
+            for code in range(N_CODES)]
+
+
+def draw_parts(count, seed, fit, target=TARGET_A):
+    """Parts drawn from a corner's fit, each trimmed as in production and held over its drift.
+
+    A part's reference is uniform within +-REF_SPREAD and its ratio e normal;
+    its span and drift lie on their lines in e with normal scatter, and each
+    bit takes its units' spread on the fit's mean weight, with the weights
+    scaled back to the DAC's span. Each part gives (error after trim %, error
+    before trim %, code, nearest code at 27 C).
+    """
+    check_fit(fit)
+    span = sum(fit["bit_units"])
     rng = random.Random(seed)
-    errors = []
-    for _ in range(samples):
-        scale = (1.0 + rng.uniform(-REF_SPREAD, REF_SPREAD)) * (1.0 + rng.gauss(0.0, sigma_ratio))
-        bits = [sum(1.0 + rng.gauss(0.0, sigma_unit) for _ in range(u)) for u in BIT_UNITS]
+    parts = []
+    for _ in range(count):
+        reference = 1.0 + rng.uniform(-REF_SPREAD, REF_SPREAD)
+        ratio = rng.gauss(0.0, fit["ratio_sd"])
+        step = 1.0 + fit["step_mean"] + fit["step_slope"] * ratio + rng.gauss(0.0, fit["step_sd"])
+        drift = fit["drift_mean"] + fit["drift_slope"] * ratio + rng.gauss(0.0, fit["drift_sd"])
+        weights = [mean + sum(rng.gauss(0.0, fit["unit_sd"]) for _ in range(units))
+                   for mean, units in zip(fit["bit_units"], BIT_UNITS)]
+        weights = [weight * span / sum(weights) for weight in weights]
+        currents = drawn_currents(fit["mid_a"] * reference * (1.0 + ratio), step, weights)
 
-        def actual(code):
-            u = sum(b for k, b in enumerate(bits) if (code >> k) & 1)
-            return i_mid * scale * (PMOS_GAIN * (BASE_UNITS + u) - SINK_UNITS) / pg_units(MID_CODE)
-
-        code = code_from_mid_current(actual(MID_CODE), target)
-        errors.append(abs(actual(code) * (1.0 + drift) - target) / target * 100.0)
-    return errors
+        code, _ = production_trim(lambda k: currents[k], aimed_target(target))
+        nearest = min(range(N_CODES), key=lambda k: abs(currents[k] - aimed_target(target)))
+        after = abs(currents[code] * (1.0 + drift) - target) / target * 100.0
+        before = abs(currents[MID_CODE] * (1.0 + drift) - target) / target * 100.0
+        parts.append((after, before, code, nearest))
+    return parts

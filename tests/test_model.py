@@ -5,6 +5,7 @@ import importlib.util
 import math
 import os
 import shutil
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +14,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import band, cascade, params, rx  # noqa: E402
+from model import band, cascade, params, rx, trim_record  # noqa: E402
+from model import trim as trim_law  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
 bench = importlib.util.module_from_spec(_spec)
@@ -193,3 +195,157 @@ def test_band_record_refuses_a_missing_run(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert not doc.exists()
+
+
+#--- Trim model and record -----------------------------------------------------
+# INPUT 40, BASE 40, bits 1 2 4 8, SINK 20, PMOS 10: n(8) = 460, one unit 10 / 460 of
+# the mid-code current, 0.1 mA at 4.6 mA
+SYNTHETIC_LAW = {"INPUT_UNITS": 40.0, "BASE_UNITS": 40.0, "BIT_UNITS": (1, 2, 4, 8), "SINK_UNITS": 20.0,
+                 "PMOS_GAIN": 10.0, "REPLICA_GAIN": 10.0, "AIM": 0.0, "REF_SPREAD": 0.0}
+STILL_PART = {"mid_a": 4.6e-3, "ratio_sd": 0.0, "step_mean": 0.05, "step_slope": 0.0, "step_sd": 0.0,
+              "unit_sd": 0.0, "drift_mean": 0.02, "drift_slope": 0.0, "drift_sd": 0.0,
+              "bit_units": [1.0, 2.0, 4.0, 8.0]}
+
+
+@pytest.fixture
+def synthetic_law(monkeypatch):
+    for name, value in SYNTHETIC_LAW.items():
+        monkeypatch.setattr(trim_law, name, value)
+
+
+def test_trim_model_one_part_by_hand(synthetic_law):
+    # Steps of 0.105 mA (5 % long) from 4.6 mA, aimed at 5.16 mA: the first reading
+    # asks for code 14 (8 + 0.56 / 0.1 = 13.6), the second finds 13 nearer
+    # (I(13) = 5.125 against I(14) = 5.230). Held 2 % up: 5.2275 mA,
+    # |5.2275 - 5.16| / 5.16 = 1.3081 %; before trim |4.692 - 5.16| / 5.16 = 9.0698 %.
+    parts = trim_law.draw_parts(3, 1, STILL_PART, target=5.16e-3)
+    for after, before, code, nearest in parts:
+        assert after == pytest.approx(1.3081, abs=1e-4)
+        assert before == pytest.approx(9.0698, abs=1e-4)
+        assert code == nearest == 13
+
+
+def test_trim_model_drift_spread_comes_through(synthetic_law):
+    # every part at code 12 (5.0 mA on the law), held with drift 2 % +- 0.5 %:
+    # the error after trim is the drift itself, mean 2 % and sd 0.5 %
+    fit = dict(STILL_PART, step_mean=0.0, drift_sd=0.005)
+    after = [part[0] for part in trim_law.draw_parts(4000, 3, fit)]
+    assert sum(after) / len(after) == pytest.approx(2.0, abs=0.03)
+    assert statistics.stdev(after) == pytest.approx(0.5, rel=0.05)
+
+
+def test_trim_model_refuses_a_bad_fit():
+    for broken in ({"ratio_sd": -0.01}, {"mid_a": 0.0}, {"drift_sd": float("nan")}, {"bit_units": [1, 2, 4]}):
+        with pytest.raises(ValueError):
+            trim_law.draw_parts(10, 1, dict(STILL_PART, **broken))
+    with pytest.raises(ValueError, match="lacks"):
+        trim_law.draw_parts(10, 1, {k: v for k, v in STILL_PART.items() if k != "drift_sd"})
+
+
+def trim_log(**changes):
+    figures = {"iref_ua": 50.0, "i_mid_ma": 5.0, "i_mid_nominal_ma": 5.0, "step_err_pct": 2.0, "bit0_units": 1.0,
+               "bit1_units": 2.0, "bit2_units": 4.0, "bit3_units": 8.0, "drift_pct": 2.0, "err_27_pct": 0.5,
+               "err_pct": 2.5, "err_search_pct": 2.5, "pre_err_pct": 3.0, "code_read": 8, "code": 8,
+               "code_search": 8, "dnl_lsb": 0.02}
+    figures.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def write_trim_run(spec, corner, logs):
+    for number, text in logs.items():
+        folder = spec / "trim" / f"{corner}_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+
+
+def test_trim_fit_by_hand(tmp_path):
+    # ten samples, s = +1 for odd and -1 for even ones, t = (1, 1, -1, -1, 1, 1, -1, -1, 0, 0):
+    #   I mid 5.0 + 0.1 s mA: mean 5.0 mA, ratio e = 0.02 s, sd 0.02 sqrt(10 / 9) = 2.1082 %
+    #   drift 2 + s + 0.5 t %: on the line 2 % + 0.5 e, scatter sqrt(8 x 0.25 / 8) = 0.5 %
+    #   span error 2 - s %: on the line 2 % - 0.5 e, no scatter
+    #   bits (1.1, 2, 4, 7.9) / (0.9, 2, 4, 8.1) for s = +1 / -1; squares 10 x 0.02 = 0.2
+    #   over 9 x (14 + 26 + 44 + 56) / 15 = 84 gives one unit's sd sqrt(0.2 / 84) = 4.8795 %
+    t = (1, 1, -1, -1, 1, 1, -1, -1, 0, 0)
+    logs = {}
+    for n in range(1, 11):
+        s = 1 if n % 2 else -1
+        logs[n] = trim_log(i_mid_nominal_ma=5.0 + 0.1 * s, drift_pct=2 + s + 0.5 * t[n - 1], step_err_pct=2 - s,
+                           bit0_units=1.0 + 0.1 * s, bit3_units=8.0 - 0.1 * s)
+    write_trim_run(tmp_path, "tt", logs)
+    parts = list(trim_record.samples(str(tmp_path), "tt", 10).values())
+    fit = trim_record.fit(parts)
+    assert fit["mid_a"] == pytest.approx(5.0e-3, rel=1e-12)
+    assert fit["ratio_sd"] == pytest.approx(0.021082, rel=1e-4)
+    assert fit["drift_mean"] == pytest.approx(0.02, abs=1e-12)
+    assert fit["drift_slope"] == pytest.approx(0.5, rel=1e-9)
+    assert fit["drift_sd"] == pytest.approx(0.005, rel=1e-9)
+    assert fit["step_mean"] == pytest.approx(0.02, abs=1e-12)
+    assert fit["step_slope"] == pytest.approx(-0.5, rel=1e-9)
+    assert fit["step_sd"] == pytest.approx(0.0, abs=1e-9)
+    assert fit["unit_sd"] == pytest.approx(0.048795, rel=1e-4)
+    assert fit["bit_units"] == pytest.approx([1.0, 2.0, 4.0, 8.0], abs=1e-12)
+
+
+@pytest.mark.parametrize("slope, sd", [(0.5, 3.4), (-0.5, 1.4), (0.0, 2.4)])
+def test_trim_model_drift_follows_the_ratio(synthetic_law, slope, sd):
+    # mid code 5.0 mA (1 + e), e of sd 2 %, drift 20 % + slope e, no scatter, target 5.0 mA:
+    # before trim (1 + e)(1.2 + slope e) - 1 = 0.2 + (1.2 + slope) e to first order,
+    # so its sd is (1.2 + slope) x 2 %: 3.4 %, 1.4 % and 2.4 %
+    fit = dict(STILL_PART, mid_a=5.0e-3, ratio_sd=0.02, drift_mean=0.20, drift_slope=slope)
+    before = [part[1] for part in trim_law.draw_parts(4000, 5, fit)]
+    assert statistics.stdev(before) == pytest.approx(sd, rel=0.05)
+
+
+@pytest.mark.parametrize("text, says", [
+    (trim_log().replace("drift_pct = 2.0\n", ""), "missing figure drift_pct"),
+    (trim_log().replace("err_pct = 2.5", "err_pct = 2.5x"), "garbled figure err_pct"),
+    (trim_log().replace("drift_pct = 2.0", "drift_pct = nan"), "garbled figure drift_pct"),
+])
+def test_trim_record_refuses_a_bad_log(tmp_path, text, says):
+    write_trim_run(tmp_path, "tt", {1: text})
+    with pytest.raises(ValueError, match=says):
+        trim_record.samples(str(tmp_path), "tt")
+
+
+def test_trim_record_refuses_missing_runs(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        trim_record.samples(str(tmp_path), "tt")
+    write_trim_run(tmp_path, "tt", {n: trim_log() for n in range(1, 4)})
+    with pytest.raises(ValueError, match="no samples at ff_hot"):
+        trim_record.samples(str(tmp_path), "ff_hot")
+    (tmp_path / "trim" / "tt_sample_1" / "command.log").unlink()
+    with pytest.raises(FileNotFoundError):
+        trim_record.samples(str(tmp_path), "tt")
+    with pytest.raises(ValueError, match="fewer than"):
+        trim_record.fit([trim_record.read_figures(str(tmp_path / "trim" / "tt_sample_2" / "command.log"))] * 3)
+
+
+def test_trim_record_lists_failures_and_the_review_parts(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim_record, "SAMPLES", 500)
+    monkeypatch.setattr(trim_record, "FIT_SAMPLES", 12)
+    monkeypatch.setattr(trim_record, "POP_SAMPLES", 149)
+    fit_dir, population = tmp_path / "fit", tmp_path / "population"
+    for corner in trim_record.CORNERS:
+        write_trim_run(fit_dir, corner, {n: trim_log(i_mid_nominal_ma=4.9 + 0.02 * n, drift_pct=1 + 0.1 * n)
+                                         for n in range(1, 13)})
+    for corner in trim_record.POPULATION:
+        logs = {n: trim_log() for n in range(1, 150)}
+        logs[5] = trim_log(err_pct=4.3, code=11, code_search=10)
+        write_trim_run(population, corner, logs)
+    text = trim_record.record(str(fit_dir), str(population))
+    rows = [line for line in text.split("## Transistor parts")[1].splitlines() if line.startswith("| ff_")]
+    listed = [tuple(line.split(" | ")[:2]) for line in rows if line.split(" | ")[1].isdigit()]
+    assert listed == [("| ff_hot", "5"), ("| ff_hot", "13"), ("| ff_hot", "23"), ("| ff_hot", "37"),
+                      ("| ff_cold", "5"), ("| ff_cold", "149")]
+    assert "generated by `make trim-record`" in text
+    assert "| ff_hot | transistors | 149 |" in text
+
+    # a population without the review's sample 149 at ff_cold gives no record, nor one short of a sample
+    (population / "trim" / "ff_cold_sample_149" / "command.log").unlink()
+    (population / "trim" / "ff_cold_sample_149").rmdir()
+    write_trim_run(population, "ff_cold", {150: trim_log()})
+    with pytest.raises(ValueError, match="no ff_cold sample 149"):
+        trim_record.record(str(fit_dir), str(population))
+    shutil.rmtree(population / "trim" / "ff_cold_sample_150")
+    with pytest.raises(ValueError, match="148 samples at ff_cold, not 149"):
+        trim_record.record(str(fit_dir), str(population))

@@ -100,3 +100,43 @@ def test_script_fails_without_its_inputs(tmp_path):
                        capture_output=True, text=True)
     assert p.returncode != 0
     assert "err_pct" not in p.stdout
+
+
+#--- Reference given by the run -------------------------------------------------------
+def test_given_ref_current():
+    assert trim.given_ref_current("52.0") == pytest.approx(52.0e-6, rel=1e-12)
+    assert trim.given_ref_current("47.5") == pytest.approx(47.5e-6, rel=1e-12)
+    for text in ("abc", "nan", "", "52.6", "47.4", "520"):
+        with pytest.raises(ValueError):
+            trim.given_ref_current(text)
+
+
+#--- Production code through the script, and the DAC's shape ---------------------------
+def law_part(span):
+    """Currents of a part that follows the law with its span scaled: I(c) = I(8) (1 + span (r(c) - 1))."""
+    mid = trim.law.aimed_target()
+    return {c: mid * (1 + span * (trim.law.relative_current(c) - 1)) for c in range(16)}
+
+
+def test_production_code_is_the_nearest_through_the_script():
+    # a part 5 % steeper than the law, with the target 5.6 of its steps above the mid code:
+    # the law reads code 14 (13.6 steps by the law), the part is nearest at code 13 (13.33)
+    s = trim.law.step_fraction()
+    aim = trim.law.aimed_target()
+    mid = aim / (1 + 5.6 * s)
+    part = {c: mid * (1 + 1.05 * s * (c - 8)) for c in range(16)}
+    assert trim.production_code(part) == (13, 14)
+    assert trim.pick_code(part, aim) == 13
+
+
+def test_dac_shape_of_the_law_and_of_a_longer_span():
+    # a part on the law: span error 0, bits of 1, 2, 4 and 8 units (the law's BIT_UNITS)
+    err, weights = trim.dac_shape([law_part(1.0)[c] for c in range(16)])
+    assert err == pytest.approx(0.0, abs=1e-12)
+    assert weights == pytest.approx(list(trim.law.BIT_UNITS), abs=1e-9)
+    # the same part with every step 10 % longer: span error +10 %, the same weights
+    err, weights = trim.dac_shape([law_part(1.10)[c] for c in range(16)])
+    assert err == pytest.approx(0.10, abs=1e-12)
+    assert weights == pytest.approx(list(trim.law.BIT_UNITS), abs=1e-9)
+    with pytest.raises(ValueError):
+        trim.dac_shape([5e-3 - 1e-5 * c for c in range(16)])

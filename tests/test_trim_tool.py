@@ -1,6 +1,8 @@
 #-------------------------------------------------------------------------------
 # test_trim_tool.py  Tests of the trim law and production trim script
 #-------------------------------------------------------------------------------
+import csv
+import importlib.util
 import os
 import subprocess
 import sys
@@ -12,22 +14,70 @@ sys.path.insert(0, ROOT)
 from model import trim as law  # noqa: E402
 
 TOOL = os.path.join(ROOT, "tools", "trim.py")
+PARTS = os.path.join(ROOT, "tests", "cases", "trim_review_parts.csv")
+
+_spec = importlib.util.spec_from_file_location("trim_tool", TOOL)
+trim_tool = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(trim_tool)
 
 
 def tool(*args):
     return subprocess.run([sys.executable, TOOL, *args], capture_output=True, text=True)
 
 
-#--- DAC law, worked by hand ---------------------------------------------------
-# n(8) = 9.75 (38.5 + 8) - 22 = 431.375 ; n(0) = 353.375 ; n(15) = 499.625
-def test_law_hand_values():
+def figures(text):
+    return dict(line.split(" = ") for line in text.splitlines())
+
+
+def trim_part(currents_ma, *options):
+    """Both calls of the script on a part whose current at code c is currents_ma[c], as a tester makes them."""
+    mid = f"{currents_ma[law.MID_CODE]:.6f}"
+    first = tool(mid, *options)
+    assert first.returncode == 0, first.stderr
+    code = figures(first.stdout)["read_code"]
+    second = tool(mid, code, f"{currents_ma[int(code)]:.6f}", *options)
+    assert second.returncode == 0, second.stderr
+    return figures(second.stdout)
+
+
+def nearest(currents_ma, target_ma):
+    return min(range(len(currents_ma)), key=lambda c: abs(currents_ma[c] - target_ma))
+
+
+#--- A synthetic law, by hand ---------------------------------------------------
+# INPUT 40, BASE 40, bits 1 2 4 8, SINK 20, PMOS 10, REPLICA 10, no aim:
+#   n(code) = 10 (40 + code) - 20 = 380 + 10 code ; n(8) = 460, n(0) = 380, n(15) = 530
+#   one step is 10 / 460 of the mid-code current: 0.1 mA a step at 4.6 mA
+SYNTHETIC = {"INPUT_UNITS": 40.0, "BASE_UNITS": 40.0, "BIT_UNITS": (1, 2, 4, 8), "SINK_UNITS": 20.0,
+             "PMOS_GAIN": 10.0, "REPLICA_GAIN": 10.0, "AIM": 0.0}
+
+
+@pytest.fixture
+def synthetic(monkeypatch):
+    for name, value in SYNTHETIC.items():
+        monkeypatch.setattr(law, name, value)
+
+
+def run_tool(capsys, *args):
+    """tools/trim.py in this process, so that it sees the synthetic law; (exit code, figures)."""
+    code = trim_tool.main(list(args))
+    return code, figures(capsys.readouterr().out)
+
+
+def synthetic_part(mid_ma, step_ma):
+    """A linear part: I(code) = mid + step (code - 8), mA."""
+    return [mid_ma + step_ma * (c - 8) for c in range(16)]
+
+
+def test_law_hand_values(synthetic):
     assert law.units(11) == 1 + 2 + 8
-    assert law.pg_units(8) == pytest.approx(431.375)
-    assert law.lna_current(8, 50e-6) == pytest.approx(10 * 431.375 * 50e-6 / 43.5, rel=1e-12)
-    assert law.step_fraction() == pytest.approx(9.75 / 431.375, rel=1e-12)
+    assert law.pg_units(8) == pytest.approx(460.0)
+    # 10 x 460 x 40 uA / 40 = 4.6 mA
+    assert law.lna_current(8, 40e-6) == pytest.approx(4.6e-3, rel=1e-12)
+    assert law.step_fraction() == pytest.approx(10 / 460, rel=1e-12)
     low, high = law.trim_range()
-    assert low == pytest.approx(353.375 / 431.375 - 1, rel=1e-12)
-    assert high == pytest.approx(499.625 / 431.375 - 1, rel=1e-12)
+    assert low == pytest.approx(380 / 460 - 1, rel=1e-12)
+    assert high == pytest.approx(530 / 460 - 1, rel=1e-12)
 
 
 def test_units_rejects_bad_code():
@@ -36,33 +86,139 @@ def test_units_rejects_bad_code():
             law.units(code)
 
 
-#--- Code from one current, both signs --------------------------------------------
-# u = (431.375 * 5 / I + 22) / 9.75 - 38.5
-#   I = 5.0 mA -> 8.00 -> 8 ; I = 4.5 -> 12.92 -> 13 ; I = 5.5 -> 3.98 -> 4
-# A doubled step would give 10 and 6 for the last two; a swapped sign 3 and 12.
-@pytest.mark.parametrize("current_ma, code", [("5.0", 8), ("4.5", 13), ("5.5", 4)])
-def test_known_current_gives_known_code(current_ma, code):
-    p = tool(current_ma)
-    assert p.returncode == 0, p.stderr
-    assert f"code = {code}\n" in p.stdout
+#--- First pick, from the mid code alone ----------------------------------------
+# u = (460 x 5 / I + 20) / 10 - 40
+#   I = 5.0 mA -> 8.00 -> 8 ; I = 4.6 -> 12.00 -> 12 ; I = 5.5 -> 3.82 -> 4
+# A doubled step would give 10 and 6 for the last two; a swapped sign 4 and 12.
+@pytest.mark.parametrize("current_ma, code", [("5.0", 8), ("4.6", 12), ("5.5", 4)])
+def test_first_pick_hand_values(synthetic, capsys, current_ma, code):
+    exit_code, out = run_tool(capsys, current_ma)
+    assert exit_code == 0
+    assert out == {"read_code": str(code), "target_ma": "5.0000"}
     assert law.code_from_mid_current(float(current_ma) * 1e-3) == code
 
 
-def test_both_code_ends():
-    # 4.0 mA needs u = 19.1, beyond the top; 7.0 mA needs u = -4.6, below code 0
-    low = tool("4.0")
-    assert low.returncode == 0 and "code = 15\n" in low.stdout and "outside the trim's reach" in low.stdout
-    high = tool("7.0")
-    assert high.returncode == 0 and "code = 0\n" in high.stdout and "outside the trim's reach" in high.stdout
-    inside = tool("5.0")
-    assert "outside" not in inside.stdout
+#--- Second reading: a step 5 % off the law -------------------------------------
+# Mid code 4.6 mA, the law's step 0.1 mA. Aimed at 5.16 mA the law wants
+# 8 + 0.56 / 0.1 = 13.6 units and reads code 14.
+#   step 0.105 mA (5 % long): I(13) = 5.125, I(14) = 5.230; 13 is 0.035 off, 14 is 0.070 off
+#   step 0.095 mA (5 % short), aimed at 5.14 mA: the law reads 13; I(13) = 5.075,
+#   I(14) = 5.170; 14 is 0.030 off, 13 is 0.065 off
+# The one-reading law would keep 14 and 13.
+@pytest.mark.parametrize("step_ma, target_ma, read, code, expected_ma", [
+    (0.105, "5.16", 14, 13, 5.125),
+    (0.095, "5.14", 13, 14, 5.170),
+])
+def test_step_off_the_law_picks_the_nearest(synthetic, capsys, step_ma, target_ma, read, code, expected_ma):
+    part = synthetic_part(4.6, step_ma)
+    exit_code, out = run_tool(capsys, "4.6", "--target-ma", target_ma)
+    assert exit_code == 0 and out["read_code"] == str(read)
+    exit_code, out = run_tool(capsys, "4.6", str(read), f"{part[read]:.6f}", "--target-ma", target_ma)
+    assert exit_code == 0
+    assert out["code"] == str(code)
+    assert float(out["expected_ma"]) == pytest.approx(expected_ma, abs=1e-4)
+    assert float(out["step_ma"]) == pytest.approx(step_ma, abs=1e-5)
+    assert out["in_reach"] == "1"
+    assert nearest(part, float(target_ma)) == code
 
 
-@pytest.mark.parametrize("args", [[], ["abc"], ["5,0"], ["nan"], ["-4.9"], ["0"], ["inf"], ["5.0", "--target-ma", "x"]])
-def test_garbled_or_missing_current_fails(args):
+def test_step_off_the_law_on_the_real_law():
+    # The same part on the project's law, with s its step over the mid-code current:
+    # I(c) = I(8) (1 + 1.05 s (c - 8)) and I(8) = aim / (1 + 5.6 s). The law wants
+    # 8 + 5.6 = 13.6 and reads 14; the part itself is nearest at 8 + 5.6 / 1.05 = 13.33.
+    s = law.step_fraction()
+    aim_ma = law.aimed_target() * 1e3
+    mid_ma = aim_ma / (1 + 5.6 * s)
+    part = [mid_ma * (1 + 1.05 * s * (c - 8)) for c in range(16)]
+    assert law.code_from_mid_current(mid_ma * 1e-3, law.aimed_target()) == 14
+    out = trim_part(part)
+    assert out["read_code"] == "14" and out["code"] == "13" == str(nearest(part, aim_ma))
+
+
+def test_read_code_kept_on_a_part_that_follows_the_law(synthetic, capsys):
+    # step 0.1 mA as the law says, 5.16 mA: I(14) = 5.2 is 0.04 off, I(13) = 5.1 is 0.06 off
+    part = synthetic_part(4.6, 0.1)
+    exit_code, out = run_tool(capsys, "4.6", "14", f"{part[14]:.6f}", "--target-ma", "5.16")
+    assert exit_code == 0 and out["code"] == "14"
+
+
+def test_mid_code_read_twice_takes_the_law_step(synthetic, capsys):
+    # 5.0 mA reads code 8 again; the law's step 5.0 x 10 / 460 = 0.1087 mA stands in
+    exit_code, out = run_tool(capsys, "5.0", "8", "5.0")
+    assert exit_code == 0
+    assert out["code"] == "8"
+    assert float(out["step_ma"]) == pytest.approx(5.0 * 10 / 460, abs=1e-5)
+
+
+#--- Both end codes ---------------------------------------------------------------
+# Low: mid 4.0 mA, step 4.0 / 46 = 0.08696 mA; u = (460 x 5 / 4 + 20) / 10 - 40 = 19.5
+#   reads 15; I(15) = 4.6087 mA and half a step above it is 4.652, short of 5.0
+# High: mid 6.5 mA, step 0.1413 mA; u = (460 x 5 / 6.5 + 20) / 10 - 40 = -2.6
+#   reads 0; I(0) = 6.5 x 380 / 460 = 5.370 mA, beyond half a step from 5.0
+@pytest.mark.parametrize("mid_ma, read, reach", [(4.0, 15, "0"), (6.5, 0, "0"), (4.6, 12, "1")])
+def test_both_end_codes(synthetic, capsys, mid_ma, read, reach):
+    part = synthetic_part(mid_ma, mid_ma / 46)
+    exit_code, out = run_tool(capsys, str(mid_ma))
+    assert exit_code == 0 and out["read_code"] == str(read)
+    exit_code, out = run_tool(capsys, str(mid_ma), str(read), f"{part[read]:.6f}")
+    assert exit_code == 0
+    assert out["code"] == str(read) and out["in_reach"] == reach
+
+
+# A step 5 % short (0.095 mA), aimed at 5.24 mA: the law wants 8 + 0.64 / 0.1 = 14.4
+# and reads 14; I(14) = 5.170 is 0.070 off, I(15) = 5.265 only 0.025. Aimed at 3.86 mA
+# it wants 0.6 and reads 1; I(1) = 3.935 is 0.075 off, I(0) = 3.840 only 0.020.
+@pytest.mark.parametrize("target_ma, read, code", [("5.24", 14, 15), ("3.86", 1, 0)])
+def test_end_code_reached_by_the_move(synthetic, capsys, target_ma, read, code):
+    part = synthetic_part(4.6, 0.095)
+    exit_code, out = run_tool(capsys, "4.6", "--target-ma", target_ma)
+    assert exit_code == 0 and out["read_code"] == str(read)
+    exit_code, out = run_tool(capsys, "4.6", str(read), f"{part[read]:.6f}", "--target-ma", target_ma)
+    assert exit_code == 0
+    assert out["code"] == str(code) == str(nearest(part, float(target_ma))) and out["in_reach"] == "1"
+
+
+#--- Garbled or missing readings fail, with no code -------------------------------
+@pytest.mark.parametrize("args", [
+    [], ["abc"], ["5,0"], ["nan"], ["-4.9"], ["0"], ["inf"], ["5.0", "--target-ma", "x"],
+    ["5.0", "8"],                         # second reading without its current
+    ["5.0", "8", "5.0", "5.1"],           # one reading too many
+    ["5.0", "8.0", "5.0"],                # code not a whole number
+    ["5.0", "x", "5.0"],
+    ["5.0", "16", "5.0"],
+    ["5.0", "9", "5.1"],                  # a code the first call did not ask for
+    ["5.0", "8", "abc"],
+    ["5.0", "8", "nan"],
+    ["5.0", "8", ""],
+    ["3.5", "15", "3.4"],                 # falls with the code: not this DAC
+])
+def test_garbled_or_missing_reading_fails(args):
     p = tool(*args)
     assert p.returncode != 0
     assert "code =" not in p.stdout
+
+
+#--- The review's parts, from transistor runs ---------------------------------------
+def review_parts():
+    """{part: [16 currents, mA]} of tests/cases/trim_review_parts.csv."""
+    parts = {}
+    with open(PARTS) as f:
+        for row in csv.DictReader(line for line in f if not line.startswith("#")):
+            parts.setdefault(row["part"], {})[int(row["code"])] = float(row["current_ma"])
+    return {name: [codes[c] for c in range(16)] for name, codes in parts.items()}
+
+
+def test_review_parts_are_all_there():
+    assert sorted(review_parts()) == ["ff_cold_149", "ff_hot_13", "ff_hot_23", "ff_hot_23_iref_51.8",
+                                      "ff_hot_23_iref_52.0", "ff_hot_37"]
+
+
+@pytest.mark.parametrize("name", ["ff_cold_149", "ff_hot_13", "ff_hot_23", "ff_hot_23_iref_51.8",
+                                  "ff_hot_23_iref_52.0", "ff_hot_37"])
+def test_review_part_gets_its_nearest_code(name):
+    part = review_parts()[name]
+    out = trim_part(part)
+    assert int(out["code"]) == nearest(part, law.aimed_target() * 1e3)
 
 
 #--- Differential non-linearity ----------------------------------------------------
@@ -95,24 +251,3 @@ def test_device_sigma_hand_value():
     assert law.device_sigma(10.0, 1e-6, 16e-6) == pytest.approx(0.010613, rel=1e-3)
     # a quarter of the area doubles the local part
     assert law.device_sigma(10.0, 1e-6, 4e-6) > 1.8 * law.device_sigma(10.0, 1e-6, 16e-6)
-
-
-def test_trimmed_errors_nominal_is_the_quantisation():
-    # no mismatch, no drift: the error after trim is at most half an LSB of the target
-    errors = law.trimmed_errors(400, 1, law.TARGET_A, 0.0, 0.0, 0.0)
-    half = 0.5 * law.step_fraction() * 100 * 1.1
-    assert max(errors) <= half
-    assert max(errors) > 0.5 * half
-    # a 3 % drift moves every sample by about 3 %
-    drifted = law.trimmed_errors(400, 1, law.TARGET_A, 0.0, 0.0, 0.03)
-    assert min(drifted) > 3.0 - half
-
-
-def test_trimmed_errors_follow_the_corner_current():
-    # a corner 10 % high at the mid code is trimmed back to within half a step of
-    # the sample's own current: 0.5 * 2.26 % * 1.10 * 1.05 = 1.31 %
-    half = 0.5 * law.step_fraction() * 100 * 1.10 * 1.05
-    assert max(law.trimmed_errors(400, 2, 1.10 * law.TARGET_A, 0.0, 0.0, 0.0)) <= half
-    # 40 % high is beyond the reach (-18 %): with the reference 5 % low, code 0 still
-    # leaves 1.4 * 0.95 * 0.8192 - 1 = 9.0 %
-    assert min(law.trimmed_errors(400, 2, 1.40 * law.TARGET_A, 0.0, 0.0, 0.0)) > 8.5

@@ -288,12 +288,10 @@ def plot_trim(values, record, png, run=None):
     bins = np.linspace(0, TRIM_MAX_PCT * 1.25, 26)
     for corner in CORNERS:
         try:
-            fig = trim_record.read_figures(Path(record) / "model" / corner / "command.log")
+            corner_fit = trim_record.fit(list(trim_record.samples(str(record), corner).values()))
         except (OSError, ValueError) as error:
             raise PlotError(str(error)) from None
-        errors = trim.trimmed_errors(trim_record.SAMPLES, trim_record.SEED, fig["trim_mid_ma"] * 1e-3,
-                                     fig["sigma_ratio_pct"] / 100, fig["sigma_unit_pct"] / 100,
-                                     fig["trim_drift_pct"] / 100)
+        errors = [part[0] for part in trim.draw_parts(trim_record.SAMPLES, trim_record.SEED, corner_fit)]
         axes[0].hist(samples[corner], bins=bins, histtype="step", color=COLOURS[corner], linewidth=1.2, label=corner)
         axes[1].hist(errors, bins=bins, histtype="step", color=COLOURS[corner], linewidth=1.2, density=True,
                      label=corner)
@@ -306,8 +304,8 @@ def plot_trim(values, record, png, run=None):
                       fontsize=9)
     figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.2, hspace=0.15)
     caption(figure, f"row trim_error of {run or shown(Path(values))} (20 samples a corner); model, "
-            f"{trim_record.SAMPLES} draws a corner, from {shown(Path(record))} (make trim-record)",
-            f"{', '.join(sorted(netlists))} bias and LNA; model from their block runs")
+            f"{trim_record.SAMPLES} draws a corner, fitted to {shown(Path(record))} (make trim-record)",
+            f"{', '.join(sorted(netlists))} bias and LNA; model from their transistor samples")
     save(figure, png)
 
 
@@ -320,7 +318,7 @@ def main(argv=None):
     parser.add_argument("--values", default=VALUES, help="values.csv with rows tx_il and main_tx")
     parser.add_argument("--values-run", help="the run that wrote --values, for the captions")
     parser.add_argument("--doc", default="doc", help="folder for the PNGs")
-    parser.add_argument("--record", default=TRIM_RECORD, help="spec folder of make trim-record's model runs")
+    parser.add_argument("--record", default=TRIM_RECORD, help="spec folder of make trim-record's trim runs")
     parser.add_argument("--reuse", action="store_true", help="draw from the runs already in --out")
     parser.add_argument("-j", dest="cores", type=int, help="cores for signoff sim")
     args = parser.parse_args(argv)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# trim.py  Production trim code from one mid-code current
+# trim.py  Production trim code from two current readings
 #-------------------------------------------------------------------------------
 import argparse
 import math
@@ -22,29 +22,58 @@ def read_current_ma(text):
     return value
 
 
+def read_code(text):
+    """A trim code as the tester sets it: a whole number 0..15."""
+    if not (isinstance(text, str) and text.strip().isdigit()):
+        raise ValueError(f"code {text!r} is not a whole number")
+    code = int(text)
+    if not 0 <= code < law.N_CODES:
+        raise ValueError(f"code {code} is not 0..{law.N_CODES - 1}")
+    return code
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Pick the LNA bias trim code from the LNA supply current "
-                                     "measured at the mid code (TRIM3..0 = 1000), 27 C, VDD 1.2 V.")
-    parser.add_argument("current_ma", help="measured LNA supply current at the mid code, mA")
+    parser = argparse.ArgumentParser(
+        description="Pick the LNA bias trim code from the LNA supply current at 27 C and VDD 1.2 V. "
+                    "First call: the current at the mid code (TRIM3..0 = 1000); it prints read_code. "
+                    "Second call: the same current, read_code and the current at read_code; it prints code.")
+    parser.add_argument("readings", nargs="+", metavar="READING",
+                        help="MID_MA, or MID_MA READ_CODE READ_MA (currents in mA)")
     parser.add_argument("--target-ma", default=str(law.TARGET_A * 1e3), help="LNA current wanted, mA")
     args = parser.parse_args(argv)
 
     try:
-        i_mid = read_current_ma(args.current_ma) * 1e-3
-        target = read_current_ma(args.target_ma) * 1e-3
+        if len(args.readings) not in (1, 3):
+            raise ValueError(f"{len(args.readings)} readings given: MID_MA, or MID_MA READ_CODE READ_MA")
+        i_mid = read_current_ma(args.readings[0]) * 1e-3
+        target = law.aimed_target(read_current_ma(args.target_ma) * 1e-3)
+        first = law.code_from_mid_current(i_mid, target)
+
+        # first reading: the code to read next
+        if len(args.readings) == 1:
+            print(f"read_code = {first}")
+            print(f"target_ma = {target * 1e3:.4f}")
+            return 0
+
+        # second reading: the nearer of that code and its neighbours
+        code_read = read_code(args.readings[1])
+        if code_read != first:
+            raise ValueError(f"the second reading is at code {code_read}, but this mid-code current asks for "
+                             f"code {first}")
+        i_read = read_current_ma(args.readings[2]) * 1e-3
+        code = law.nearest_code(i_mid, first, i_read, target)
+        slope = law.unit_slope(i_mid, first, i_read)
+        reach = law.in_reach(i_mid, first, i_read, target)
     except ValueError as e:
         print(f"trim: {e}", file=sys.stderr)
         return 2
 
-    code = law.code_from_mid_current(i_mid, target)
-    low, high = law.trim_range()
-    expected = i_mid * law.relative_current(code)
     print(f"code = {code}")
-    print(f"expected_ma = {expected * 1e3:.4f}")
-    print(f"trim: {i_mid * 1e3:.4f} mA at code {law.MID_CODE} gives code {code}, with the model's step of "
-          f"{law.step_fraction() * 100:.2f} % of the mid-code current (reach {low * 100:+.1f} % to {high * 100:+.1f} %)")
-    if not -0.5 <= law.ideal_units(i_mid, target) <= law.N_CODES - 0.5:
-        print("trim: the target lies outside the trim's reach; the end code is the nearest")
+    print(f"read_code = {first}")
+    print(f"expected_ma = {(i_read + slope * (law.units(code) - law.units(first))) * 1e3:.4f}")
+    print(f"step_ma = {slope * law.BIT_UNITS[0] * 1e3:.5f}")
+    print(f"target_ma = {target * 1e3:.4f}")
+    print(f"in_reach = {int(reach)}")
     return 0
 
 

@@ -238,10 +238,13 @@ fixed 22-unit sink, is
 
 so one code is 2.26 % of the mid-code current and the reach is -18.1 % to +15.8 % of it.
 
-Production trim needs one measurement. The LNA's supply current is read at the mid code (1000) at 27 C and
-VDD = 1.2 V, and `tools/trim.py` solves the law for the code:
+Production trim needs two measurements of the LNA's supply current at 27 C and VDD = 1.2 V, and `tools/trim.py`
+is called once after each. The first, at the mid code (1000), gives the code to read next; the second, at that
+code, gives the code to set, the nearest to the target on the line through the two readings:
 
     tools/trim.py 4.9191
+    read_code = 9
+    tools/trim.py 4.9191 9 5.0332
     code = 9
 
 The code is then held over supply and temperature. The trim bench does exactly this on transistors for each of 20
@@ -261,10 +264,9 @@ The table gives the LNA current's error in the CI run (bias and LNA as schematic
 | DAC differential non-linearity, nominal | 0.5 LSB | 0.010 LSB | 0.016 LSB (ff_cold) |
 
 Most of the error after trim at ff_hot is the held code's drift from 27 C and 1.2 V to 125 C and 1.32 V, +2.1 % at
-the mid code. The model's record over 10000 draws a corner (`doc/trim_record.md`, `make trim-record`) gives a
-yield of 100 % at 4 % at every corner, with 3.44 % as its worst draw at ff_hot. The transistors' worst at ff_hot
-and ss_hot lies 0.27 and 0.35 points beyond the model's worst draw: the model holds one drift, taken at the mid
-code on the nominal circuit, for every code and sample, and that simplification has not been checked further.
+the mid code. The model's record (`doc/trim_record.md`, `make trim-record`) draws 10000 parts a corner from the
+spreads of transistor samples, trims each with the same two readings, and sets the result beside 200 transistor
+samples at ff_hot and ff_cold (`make trim-population`).
 
 ## 9. Crossings and mismatch
 

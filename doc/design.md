@@ -106,11 +106,13 @@ surplus to VBIAS against a fixed 25 uA, so VBIAS integrates on 20 pF until the r
     step  = 1 / (38.5 + 7.5 - I_s / (9.75 IREF / 43.5)) = 2.28 % of the code-7.5 current
 
 Codes 0 and 15 sit 18.2 % below and 16.1 % above the mid-code current (the model bench at tt). Production trim
-(`tools/trim.py`) measures the LNA current once at the mid code (1000) at 27 C and 1.2 V and solves this law for
-the code, so no search over the codes is needed on a tester. X is held at VDD - 0.25 V by Mg and Rg at Msh's
-current density, so M2r's drain follows M2's (VDD) and the held code tracks supply and temperature. The loop's
-crossover is 15 to 29 MHz with 64 to 73 degrees of phase margin at codes 0 and 15 over the five corners and the
-crossings (loop).
+(`tools/trim.py`) reads the LNA current at the mid code (1000) at 27 C and 1.2 V and solves this law for a code,
+then reads the current once more at that code and moves to the code nearest the target on the line through the two
+readings. The law's step is 2.26 % of the mid-code current and a part's at ff is 2.30 +- 0.035 % (2.22 to 2.42 %
+over 200 samples), so one reading alone left 12 of those 200 parts a code away from their nearest. X is held at
+VDD - 0.25 V by Mg and Rg at Msh's current density, so M2r's drain follows M2's (VDD) and the held code tracks
+supply and temperature. The loop's crossover is 15 to 29 MHz with 64 to 73 degrees of phase margin at codes 0 and
+15 over the five corners and the crossings (loop).
 
 An earlier cascode bias, made from the PMOS mirror, formed a second, dead state and a positive loop that defeated
 the operating-point search at ss_cold (failure 19); the present one has a single operating point and no start-up
