@@ -179,17 +179,21 @@ def test_end_code_reached_by_the_move(synthetic, capsys, target_ma, read, code):
 
 
 #--- Garbled or missing readings fail, with no code -------------------------------
+READ = str(law.code_from_mid_current(5.0e-3, law.aimed_target()))      # the code 5.0 mA asks for
+OTHER = str((int(READ) + 1) % 16)
+
+
 @pytest.mark.parametrize("args", [
     [], ["abc"], ["5,0"], ["nan"], ["-4.9"], ["0"], ["inf"], ["5.0", "--target-ma", "x"],
-    ["5.0", "8"],                         # second reading without its current
-    ["5.0", "8", "5.0", "5.1"],           # one reading too many
-    ["5.0", "8.0", "5.0"],                # code not a whole number
+    ["5.0", READ],                        # second reading without its current
+    ["5.0", READ, "5.0", "5.1"],          # one reading too many
+    ["5.0", READ + ".0", "5.0"],          # code not a whole number
     ["5.0", "x", "5.0"],
     ["5.0", "16", "5.0"],
-    ["5.0", "9", "5.1"],                  # a code the first call did not ask for
-    ["5.0", "8", "abc"],
-    ["5.0", "8", "nan"],
-    ["5.0", "8", ""],
+    ["5.0", OTHER, "5.1"],                # a code the first call did not ask for
+    ["5.0", READ, "abc"],
+    ["5.0", READ, "nan"],
+    ["5.0", READ, ""],
     ["3.5", "15", "3.4"],                 # falls with the code: not this DAC
 ])
 def test_garbled_or_missing_reading_fails(args):
