@@ -13,16 +13,21 @@ from spicerun import run  # noqa: E402
 CODES = (0, 15)
 IREF_A = 50e-6
 REF_RESISTANCE = "10meg"
-REPLICA = "XM1r"
+REPLICA = "XM1r"                  # the replica's instances: XM1r, or XM1r1, XM1r2, ...
 BREAK_NODE = "VBIAS"
 F_START, F_STOP, POINTS_PER_DECADE = 1e3, 10e9, 40
 
 
 # Tian's probe sits between the VBIAS node (driven by Msh and Cb) and the
-# replica's gate. The loop closes inside the bias block, so the probe goes into
+# replica's gates. The loop closes inside the bias block, so the probe goes into
 # a copy of the block's netlist, never into the block itself.
+def is_replica(name):
+    """XM1r itself or XM1r followed by an instance number."""
+    return name == REPLICA or (name.startswith(REPLICA) and name[len(REPLICA):].isdigit())
+
+
 def probed_bias(netlist_text):
-    """Copy of the bias subcircuit with the replica gate on node gp and the probe inside."""
+    """Copy of the bias subcircuit with every replica gate on node gp and the probe inside."""
     lines = netlist_text.splitlines()
     start = [i for i, line in enumerate(lines) if line.lower().startswith(".subckt bias ")]
     if len(start) != 1:
@@ -32,14 +37,15 @@ def probed_bias(netlist_text):
         raise ValueError("the bias subcircuit has no .ends")
 
     body = lines[start[0] + 1:end]
-    replicas = [i for i, line in enumerate(body) if line.split()[:1] == [REPLICA]]
-    if len(replicas) != 1:
-        raise ValueError(f"the bias subcircuit holds {len(replicas)} lines of {REPLICA}, not one")
-    tokens = body[replicas[0]].split()
-    if tokens[2] != BREAK_NODE:
-        raise ValueError(f"{REPLICA}'s gate is {tokens[2]}, not {BREAK_NODE}")
-    tokens[2] = "gp"
-    body[replicas[0]] = " ".join(tokens)
+    replicas = [i for i, line in enumerate(body) if line.split()[:1] and is_replica(line.split()[0])]
+    if not replicas:
+        raise ValueError(f"the bias subcircuit holds no line of {REPLICA}")
+    for i in replicas:
+        tokens = body[i].split()
+        if tokens[2] != BREAK_NODE:
+            raise ValueError(f"{tokens[0]}'s gate is {tokens[2]}, not {BREAK_NODE}")
+        tokens[2] = "gp"
+        body[i] = " ".join(tokens)
 
     header = lines[start[0]].split()
     header[1] = "bias_probed"

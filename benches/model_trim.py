@@ -19,14 +19,15 @@ MC_SAMPLES    = 2000
 MC_SEED       = 1
 
 #--- Devices that set the LNA current's mismatch -------------------------------------
+# Totals: M1 is two instances of 300u and M1r six of 20u, each with its own L draw.
 DEVICES = {                       # kind, w, l, ng
     "m1":   ("nmos", 600e-6,  0.13e-6, 60),     # LNA input
-    "m1r":  ("nmos", 60e-6,   0.13e-6, 6),      # its replica
-    "mpr":  ("pmos", 40e-6,   1e-6,    4),      # PMOS mirror in
-    "mpo":  ("pmos", 390e-6,  1e-6,    39),     # PMOS mirror out
-    "mn0":  ("nmos", 43.5e-6, 16e-6,   87),     # reference mirror in
-    "mnb":  ("nmos", 38.5e-6, 16e-6,   77),     # base units
-    "unit": ("nmos", 1e-6,    16e-6,   2),      # one DAC unit
+    "m1r":  ("nmos", 120e-6,  0.13e-6, 12),     # its replica
+    "mpr":  ("pmos", 80e-6,   1e-6,    8),      # PMOS mirror in
+    "mpo":  ("pmos", 1370e-6, 1e-6,    137),    # PMOS mirror out
+    "mn0":  ("nmos", 87e-6,   8e-6,    87),     # reference mirror in
+    "mnb":  ("nmos", 91e-6,   8e-6,    91),     # base units
+    "unit": ("nmos", 2e-6,    8e-6,    2),      # one DAC unit
 }
 
 

@@ -7,7 +7,10 @@
 XCc    RXN      a      cap_cmim               w=80u  l=80u              ; 10 pF block, RXN at VB in RX
 XLg    a        g      coil                   l=6n                      ; resonates Cgs, Cc and the source
 XRb    VBIAS    g      VSS   rppd             w=1u   l=40u              ; 10k feed, under 0.1 dB of NF
-XM1    d1       g      s     VSS  sg13_lv_nmos  w=600u  l=0.13u  ng=60  ; 5 mA, Cgs 0.7 pF
+* M1 is two halves, each with its own L draw, which the kit makes once an
+* instance. More instances add the kit's outer fringe once each: thirty cost 1.3 dB.
+XM1a   d1       g      s     VSS  sg13_lv_nmos  w=300u  l=0.13u  ng=30  ; 5 mA in all, Cgs 0.7 pF
+XM1b   d1       g      s     VSS  sg13_lv_nmos  w=300u  l=0.13u  ng=30
 XLs    s        VSS    coil                   l=0.5n                    ; gm Ls / Cgs near 35 ohm
 
 *--- Cascode and tank -------------------------------------------------------------

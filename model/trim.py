@@ -4,13 +4,13 @@
 import math
 import random
 
-#--- Bias block, in mirror units (1u wide, 16u long) ------------------------------
+#--- Bias block, in mirror units (2u wide, 8u long) -------------------------------
 INPUT_UNITS  = 43.5                 # IREF side of the reference mirror
-BASE_UNITS   = 38.5                 # always on at PG
+BASE_UNITS   = 45.5                 # always on at PG
 BIT_UNITS    = (1, 2, 4, 8)         # TRIM0..TRIM3
-SINK_UNITS   = 22.0                 # the loop's sink Is at VBIAS, taken from the PMOS output
-PMOS_GAIN    = 9.75                 # PG to X mirror
-REPLICA_GAIN = 10.0                 # LNA M1 over replica M1r
+SINK_UNITS   = 23.0                 # the loop's sink Is at VBIAS, taken from the PMOS output
+PMOS_GAIN    = 17.125               # PG to X mirror
+REPLICA_GAIN = 5.0                  # LNA M1 over replica M1r
 N_CODES      = 16
 MID_CODE     = 8                    # TRIM3..0 = 1000, the untrimmed code
 

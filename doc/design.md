@@ -95,26 +95,70 @@ would have cost 3 dB.
 
 ## 6. Bias and trim
 
-IREF (50 uA) enters the reference mirror (L 16 um, 43.5 units of two 0.5 um fingers). The cascode gates sit on IREF
-itself, with Rcas (2.3k) between IREF and the mirror gate, so every mirror drain sits near 0.23 V whatever the code.
-A base of 38.5 units and binary bits of 1, 2, 4 and 8 units, each a separate instance with its own cascode and a
-switch above it, sink into the PMOS mirror, which sources 9.75 times that into the replica's drain X. The replica is
-1:10 of M1 and M2 with their finger size and a 6.4 ohm degeneration that stands for Ls's loss. Msh passes the
-surplus to VBIAS against a fixed 25 uA, so VBIAS integrates on 20 pF until the replica takes the mirrored current:
+IREF (50 uA) enters two stacked diodes: an L 2 um cascode diode above the L 8 um mirror input of 43.5 units, a
+unit being two 1 um fingers. Every output cascode has its gate on IREF, so every mirror drain sits at the mirror's
+own gate voltage, 0.30 V at ff_hot to 0.42 V at ss_cold, and the mirror stays saturated where its threshold falls
+to 0.1 V at 125 C. Is and Ig, on VBIAS and G, go without a cascode, which would have no headroom on VBIAS. IREF itself sits at 0.53 to 0.84 V, which is the compliance the reference must give. A base of
+45.5 units and binary bits of 1, 2, 4 and 8 units, each unit a separate instance, sink from PG through their
+cascodes. A bit is switched at its units' gates, by a pass device to the mirror gate and a pull-down, so no switch
+sits in the current path. PG feeds the PMOS mirror, which sources 17.125 times that into the replica's drain X.
+The replica is 1:5 of M1 and M2 with their finger size and a 3.2 ohm degeneration that stands for Ls's loss. Msh
+passes the surplus to VBIAS against Is (23 units), so VBIAS integrates on 20 pF until the replica takes the
+mirrored current:
 
-    I_rep = 9.75 I_t - I_s,    I_t = IREF (38.5 + code) / 43.5,    I_LNA = 10 I_rep
-    step  = 1 / (38.5 + 7.5 - I_s / (9.75 IREF / 43.5)) = 2.28 % of the code-7.5 current
+    I_rep = 17.125 I_t - I_s,    I_t = IREF (45.5 + code) / 43.5,    I_s = 23 IREF / 43.5,    I_LNA = 5 I_rep
+    step  = 17.125 / (17.125 (45.5 + 8) - 23) = 1.92 % of the mid-code current
 
-Codes 0 and 15 sit 18.2 % below and 16.1 % above the mid-code current (the model bench at tt). Production trim
-(`tools/trim.py`) measures the LNA current once at the mid code (1000) at 27 C and 1.2 V and solves this law for
-the code, so no search over the codes is needed on a tester. X is held at VDD - 0.25 V by Mg and Rg at Msh's
-current density, so M2r's drain follows M2's (VDD) and the held code tracks supply and temperature. The loop's
-crossover is 15 to 29 MHz with 64 to 73 degrees of phase margin at codes 0 and 15 over the five corners and the
-crossings (loop).
+The LNA takes 5.03 to 5.05 times the replica's current rather than 5, because M2's drain sits at VDD and M2r's
+at X. X is held at VDD - 0.25 V by Mg and Rg at Msh's current density, so M2r's drain follows M2's and the held
+code tracks supply and temperature. The loop's crossover is 20 to 32 MHz with 62 to 66 degrees of phase margin at
+codes 0 and 15 over the five corners (loop).
 
-An earlier cascode bias, made from the PMOS mirror, formed a second, dead state and a positive loop that defeated
-the operating-point search at ss_cold (failure 19); the present one has a single operating point and no start-up
-circuit.
+The kit draws each instance's L once, with 2 nm at any width, which is 1.5 % of 0.13 um, and at M1's current
+density the drain current moves 1.7 times that. With M1 and the 1:10 replica each one instance, the mid-code
+current spread by 4.6 % at ff (100 samples with the reference held at 50 uA), and runs with the mismatch switched
+off in all but one group of devices gave M1 2.6 %, the replica's M1 3.1 %, the PMOS mirror 0.5 % and every other
+group under 0.15 % (scratch runs of bias and lna, not kept). M1 is now two instances of 30 fingers and the replica
+1:5 in six instances of two fingers: M1 gives 1.9 % and the whole device spread is 2.6 %. More M1 instances would
+cut further, but the kit adds its outer fringe capacitance once an instance: thirty two-finger instances cost
+1.3 dB of gain, while two cost 0.04 dB (rx, tt and ss_hot, on the old bias).
+
+With the reference's +-5 %, the mid-code current at 27 C and 1.2 V is 5.148 mA +- 4.01 % (one sigma) over the
+200 samples of the ff population (trim, ff_hot and ff_cold, `--samples 200`). Codes 0 and 15 sit 15.4 % below and
+13.6 % above it, a step of 1.93 %, so the population's spread at 3.5 sigma, 4.42 to 5.87 mA, comes to 5.0 mA
+within the codes with 0.5 % to spare at the low end and 0.7 % at the high end. The mid code sits 3 % above
+5.0 mA so that the two ends have equal room.
+
+The held code drifts from its value at 27 C and 1.2 V as below, over the same 200 samples at each corner (ff:
+the trim populations; tt and ss: the same seeds and reference draws through a scratch copy of the bench, which
+gives the ff_hot population's figures to the last digit). The error is the full search's.
+
+| Corner | Drift, mean | Drift, sd | Drift, least to greatest | Error after trim, worst |
+|---|---|---|---|---|
+| tt | 0 | 0 | 0 | 1.01 % |
+| ss_cold | -0.47 % | 0.13 % | -0.79 to -0.12 % | 1.63 % |
+| ss_hot | +0.51 % | 0.27 % | -0.20 to +1.20 % | 1.95 % |
+| ff_cold | -0.25 % | 0.14 % | -0.59 to +0.17 % | 1.49 % |
+| ff_hot | +0.89 % | 0.25 % | +0.22 to +1.51 % | 2.30 % |
+
+Aiming the 27 C code 0.36 % below 5.0 mA centres these drifts (their range is -0.79 to +1.51 %); 0.42 % centres
+their 3.5 sigma ends. At ff_hot the drift was 2.2 % before this design. The off bits' drain switches leaked 0.41 uA
+into PG (0.8 %), the reference mirror ran in triode with its input drain 10 mV below the outputs' (0.4 %), the
+PMOS mirror's two drains moved 9 mV apart (0.5 %), the replica took 0.3 %, and Is fell 4 % as its cascode lost
+headroom on ff_hot's low VBIAS (0.2 %). Of the 0.8 % that remains at ff_hot (nominal devices), the reference
+mirror's outputs give 0.3 %, because their cascodes sit at higher drain voltages than the input's diode. The PMOS
+mirror gives 0.2 %, because Mpo's drain voltage grows 10 mV more than Mpr's, Msh2 being near the edge of
+saturation. The replica gives 0.3 %, because
+M2's drain sits at VDD and M2r's at VDD - 0.25 V. Raising X to VDD - 0.19 V would take 0.1 % off the last, but
+leaves Mpo at the edge of saturation at 125 C.
+
+Production trim (`tools/trim.py`) measures the LNA current once at the mid code (1000) at 27 C and 1.2 V and solves
+this law for the code, so no search over the codes is needed on a tester. Over the ff population the worst error
+after trim is 2.30 % at ff_hot and 1.55 % at ff_cold with it, and 2.30 % and 1.49 % with a full search.
+
+The first cascode bias, made from the PMOS mirror, formed a second, dead state and a positive loop that defeated
+the operating-point search at ss_cold (failure 19). The stacked diodes have a single operating point and need no
+start-up circuit.
 
 ## 7. Metal resistance
 
