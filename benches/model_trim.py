@@ -20,14 +20,14 @@ MC_SEED       = 1
 
 #--- Devices that set the LNA current's mismatch -------------------------------------
 # Totals: M1 is two instances of 300u and M1r six of 20u, each with its own L draw.
-DEVICES = {                       # kind, w, l, ng
-    "m1":   ("nmos", 600e-6,  0.13e-6, 60),     # LNA input
-    "m1r":  ("nmos", 120e-6,  0.13e-6, 12),     # its replica
-    "mpr":  ("pmos", 80e-6,   1e-6,    8),      # PMOS mirror in
-    "mpo":  ("pmos", 1370e-6, 1e-6,    137),    # PMOS mirror out
-    "mn0":  ("nmos", 87e-6,   8e-6,    87),     # reference mirror in
-    "mnb":  ("nmos", 91e-6,   8e-6,    91),     # base units
-    "unit": ("nmos", 2e-6,    8e-6,    2),      # one DAC unit
+DEVICES = {                       # kind, w, l, ng, instances
+    "m1":   ("nmos", 600e-6,  0.13e-6, 60,  2),     # LNA input
+    "m1r":  ("nmos", 120e-6,  0.13e-6, 12,  6),     # its replica
+    "mpr":  ("pmos", 80e-6,   1e-6,    8,   1),     # PMOS mirror in
+    "mpo":  ("pmos", 1370e-6, 1e-6,    137, 1),     # PMOS mirror out
+    "mn0":  ("nmos", 87e-6,   8e-6,    87,  1),     # reference mirror in
+    "mnb":  ("nmos", 91e-6,   8e-6,    91,  1),     # base units
+    "unit": ("nmos", 2e-6,    8e-6,    2,   1),     # one DAC unit
 }
 
 
@@ -50,7 +50,7 @@ def gm_deck(header, netlist, currents):
     """Each device diode-connected at I and at 1.01 I; gm/I = ln(1.01) / (Vgs(1.01 I) - Vgs(I))."""
     lines = ["model_trim: gm/I of the bias devices", f".include {header}", f".include {netlist}",
              "Vdd VDD 0 1.5"]
-    for name, (kind, w, l, ng) in DEVICES.items():
+    for name, (kind, w, l, ng, _instances) in DEVICES.items():
         for tag, scale in (("a", 1.0), ("b", STEP_UP)):
             node, i = f"{name}{tag}", currents[name] * scale
             if kind == "nmos":
@@ -83,7 +83,8 @@ def trim_parameters(header, netlist, workdir, temp, vdd):
     currents = {name: device_current(name, i_mid, iref) for name in DEVICES}
     log = run(workdir, "trim_gm", gm_deck(header, netlist, currents))
     gm = parse_figures(log, [f"gm_{name}" for name in DEVICES])
-    sigma = {name: law.device_sigma(gm[f"gm_{name}"], w, l, kind) for name, (kind, w, l, _) in DEVICES.items()}
+    sigma = {name: law.device_sigma(gm[f"gm_{name}"], w, l, kind, n)
+             for name, (kind, w, l, _, n) in DEVICES.items()}
 
     # the model's trim figures
     low, high = search[0] / i_mid - 1.0, search[-1] / i_mid - 1.0

@@ -60,7 +60,7 @@ def trim_range():
 
 
 #--- Code choice --------------------------------------------------------------------
-AIM = 0.0                           # 27 C target over TARGET_A, minus 1: centres the drift over the corners
+AIM = -0.004                        # 27 C target over TARGET_A, minus 1: centres the drift over the corners
 
 
 def aimed_target(target=TARGET_A):
@@ -142,18 +142,23 @@ def dnl_lsb(currents):
 
 
 #--- Mismatch, Pelgrom ---------------------------------------------------------------
-def device_sigma(gm_over_id, w, l, kind="nmos"):
-    """sigma(dI/I) = sqrt((gm/I A_VT)^2 + A_beta^2) / sqrt(W L) (+) sigma_W / W (+) sigma_L / L.
+def device_sigma(gm_over_id, w, l, kind="nmos", instances=1):
+    """sigma(dI/I) = sqrt((gm/I A_VT)^2 + A_beta^2) / sqrt(W L) (+) sigma_W sqrt(n) / W (+) sigma_L / (L sqrt(n)).
 
-    W and L in metres, gm/I in 1/V. The kit draws W and L with fixed sigmas,
-    not scaled with area, so short devices are set by sigma_L.
+    W and L in metres (W the total over the n instances), gm/I in 1/V. The kit
+    draws W and L once an instance with fixed sigmas, not scaled with area, so
+    short devices are set by sigma_L, and n instances average it by sqrt(n).
     """
     k = KIT_MISMATCH[kind]
     area_um2 = w * l * 1e12
     if area_um2 <= 0 or gm_over_id <= 0:
         raise ValueError("device area and gm/I must be positive")
+    if not (isinstance(instances, int) and instances >= 1):
+        raise ValueError(f"instances {instances!r} is not a whole number of at least 1")
     local = math.hypot(gm_over_id * k["a_vt"], k["a_beta"]) / math.sqrt(area_um2)
-    return math.sqrt(local ** 2 + (k["sigma_w"] / w) ** 2 + (k["sigma_l"] / l) ** 2)
+    width = k["sigma_w"] * math.sqrt(instances) / w
+    length = k["sigma_l"] / (l * math.sqrt(instances))
+    return math.sqrt(local ** 2 + width ** 2 + length ** 2)
 
 
 def ratio_sigma(*sigmas):

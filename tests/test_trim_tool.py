@@ -255,3 +255,14 @@ def test_device_sigma_hand_value():
     assert law.device_sigma(10.0, 1e-6, 16e-6) == pytest.approx(0.010613, rel=1e-3)
     # a quarter of the area doubles the local part
     assert law.device_sigma(10.0, 1e-6, 4e-6) > 1.8 * law.device_sigma(10.0, 1e-6, 16e-6)
+
+
+def test_device_sigma_instances():
+    # 120u x 0.13u nmos at gm/I 10: local sqrt(0.039^2 + 0.005^2) / sqrt(15.6) = 0.009955 ;
+    # one instance: W 4n / 120u = 3.3e-5, L 2n / 0.13u = 0.015385, total 0.018325 ;
+    # six instances: W 3.3e-5 sqrt(6) = 8.2e-5, L 0.015385 / sqrt(6) = 0.006281, total 0.011771
+    assert law.device_sigma(10.0, 120e-6, 0.13e-6) == pytest.approx(0.018325, rel=1e-3)
+    assert law.device_sigma(10.0, 120e-6, 0.13e-6, instances=6) == pytest.approx(0.011771, rel=1e-3)
+    for bad in (0, 1.5, "2"):
+        with pytest.raises(ValueError):
+            law.device_sigma(10.0, 120e-6, 0.13e-6, instances=bad)
