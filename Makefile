@@ -29,6 +29,7 @@ PYTHON  ?= python3
 JOBS    ?= 2
 TRIM_FIT        ?= build/trim_record
 TRIM_POPULATION ?= build/trim_population
+TRIM_REFERENCE  ?= build/trim_reference
 
 .PHONY: sim test deps unit signoff bench layout layout-png crossings logic flow trim-population trim-record model-band plots clean
 
@@ -81,13 +82,15 @@ flow:
 trim-population: layout
 	signoff sim signoff/switchguard.toml trim --corner ff_hot,ff_cold --samples 200 -j $(JOBS) --out $(TRIM_POPULATION) \
 	  || echo "trim-population: a row is missed above; the samples stand for make trim-record"
+	signoff sim signoff/switchguard.toml trim --corner ff_hot --samples 23 --at iref_ua=51.8,52.0 -j $(JOBS) \
+	  --out $(TRIM_REFERENCE) || echo "trim-population: a row is missed above; the samples stand for make trim-record"
 
 # a draw of its own (--seed 2) for the fit, so that the population checks the model
 trim-record: layout
 	@test -d $(TRIM_POPULATION)/spec/trim || { echo "trim-record: no $(TRIM_POPULATION); run make trim-population first"; exit 1; }
 	signoff sim signoff/switchguard.toml trim --corner $(ALL_CORNERS) --samples 50 --seed 2 -j $(JOBS) --out $(TRIM_FIT) \
 	  || echo "trim-record: a row is missed above; the samples stand for the fit"
-	$(PYTHON) model/trim_record.py $(TRIM_FIT)/spec $(TRIM_POPULATION)/spec doc/trim_record.md
+	$(PYTHON) model/trim_record.py $(TRIM_FIT)/spec $(TRIM_POPULATION)/spec $(TRIM_REFERENCE)/spec doc/trim_record.md
 
 model-band: layout
 	MODEL_BAND=1 signoff sim signoff/switchguard.toml model --corner $(ALL_CORNERS) --out build/model_band

@@ -1,8 +1,9 @@
 SwitchGuard design review
 =========================
 
-The design was reviewed three times: before any circuit existed (findings F1 to F11), again by cases worked
-step by step (cases 1 to 3), and the first landed circuit with short runs at one corner (R1 to R4).
+The design was reviewed four times: before any circuit existed (findings F1 to F11), again by cases worked
+step by step (cases 1 to 3), the first landed circuit with short runs at one corner (R1 to R4), and the signed-off
+front end's trim with runs of 200 and more mismatch samples at ff (T1 to T4).
 The table below gives each failing case, its severity, the fix or the reason for none, and the test or run that
 covers it now. "CI" is ``signoff run signoff/switchguard.toml`` at the five corners, with the switch, trigger,
 clamp and drivers extracted from their layouts and the LNA, bias, logic, coils and pads as schematics; a block's
@@ -43,12 +44,12 @@ CI run named in the README.
    * - F5
      - The held trim code drifts over supply and temperature, and the replica's mismatch overruns the range.
      - Serious
-     - Cascoded 1:10 replica at the LNA's levels, a DAC of separate unit instances. The reach is -18.2 % and
-       +16.1 % of the mid-code current (model bench, tt), short of the planned 17 % upward; the error before trim
-       reached 11.2 % over 100 samples, well inside it. Production trim picks the code from one mid-code current.
+     - Cascoded replica at the LNA's levels, a DAC of separate unit instances, now 1:5 with the reach set by a
+       200-sample population (T1) and the drift cut at its causes (T2). Production trim picks the code from two
+       readings (T3).
      - trim_error with the production trim script, five corners by 20 samples; trim_dnl; the end codes in
-       tests/test_trim_tool.py; trim at the crossings (doc/crossings.md); the model's record over 10000 draws a
-       corner (doc/trim_record.md).
+       tests/test_trim_tool.py; trim at the crossings (doc/crossings.md); the population and the model's record
+       (doc/trim_record.md).
    * - F6
      - With VDD low the drivers have no safe state.
      - Serious
@@ -127,3 +128,37 @@ CI run named in the README.
        ANT or ESDBUS still drifts by more than 2 mV/us.
      - rx and stab at the five corners and at ss, -40 C, 1.32 V, 3.6 V (doc/crossings.md), all by gmin stepping;
        tx_settled_ant and tx_settled_bus rows.
+   * - T1
+     - The DAC's upward reach is short: over 245 ff samples the mid-code current spans -17.5 % to +15.5 % (sd
+       5.4 %) and code 15 adds +16.1 %, so ff_cold sample 149 ends at 4.31 %.
+     - Serious
+     - The spread is cut at its cause, the kit's one L draw an instance on the 0.13 um devices: M1 in two
+       instances, the replica 1:5 in six. The mid-code current spreads by 4.0 % with the reference's +-5 %, and its
+       3.5 sigma ends lie within codes 0 and 15 (step 1.93 %). Failure 32.
+     - ``make trim-population`` (200 samples at ff_hot and ff_cold, doc/trim_record.md): worst 1.84 % at ff_cold,
+       sample 149 at 0.28 %; trim_error in CI.
+   * - T2
+     - The held code's drift to ff_hot (+2.19 % mean, +3.32 % worst) adds to half a step, so ff_hot sample 23 with
+       the reference at 51.8 uA ends at 4.25 %.
+     - Serious
+     - The drift is cut at its causes (no switch in the DAC's current path, a stacked-diode reference mirror, no
+       cascode on the sink) to +0.89 % mean at ff_hot, and the 27 C code is aimed 0.4 % low, which centres the
+       drift over the corners (-0.47 % to +0.89 %). Failure 32.
+     - ``make trim-population``: worst 1.94 % at ff_hot; the drift table in doc/design.md, section 6.
+   * - T3
+     - The production trim's law takes a step of 2.260 % where a part at ff has 2.305 +- 0.035 %, so 12 of 245 parts
+       get a code one off (ff_hot sample 23 with the reference at 52.0 uA: 4.66 %).
+     - Serious
+     - A second reading at the code that the first gives, and the code nearest the aimed target on the line through
+       the two readings. Failure 33.
+     - tests/test_trim_tool.py: the review's parts (``tests/cases/trim_review_parts.csv``, currents of the earlier
+       bias) each get their nearest code, a part whose step is 5 % off nominal, both end codes; the trim bench runs
+       the script as a tester would, in CI and in the population.
+   * - T4
+     - The model's trim record claims 100 % yield with a worst of 3.44 % at ff_hot, where 16 of 245 transistor
+       samples are above it.
+     - Serious
+     - The record fits the ratio spread, the DAC's span error and each part's drift to transistor samples of a
+       draw of its own (``--seed 2``), trims each part with the two readings of production, and sets the result
+       beside the 200-sample population. Failure 34.
+     - ``make trim-record`` (doc/trim_record.md).

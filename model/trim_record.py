@@ -28,9 +28,12 @@ POP_SAMPLES = 200             # a corner, as make trim-population runs them
 FIT_COMMAND = ("signoff sim signoff/switchguard.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot "
                f"--samples {FIT_SAMPLES} --seed 2")
 POP_COMMAND = f"signoff sim signoff/switchguard.toml trim --corner ff_hot,ff_cold --samples {POP_SAMPLES}"
+REF_COMMAND = "signoff sim signoff/switchguard.toml trim --corner ff_hot --samples 23 --at iref_ua=51.8,52.0"
+REFERENCED  = {"ff_hot": ((23, "51.8"), (23, "52.0"))}         # review parts rerun with a given reference
 WIDTH       = 115           # characters a line of the record's sentences
 _LINE       = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 _SAMPLE     = re.compile(r"^(\w+?)_sample_(\d+)$")
+_REFERENCED = re.compile(r"^(\w+?)_iref_ua_([\d.]+)_sample_(\d+)$")
 
 
 #--- Transistor samples -------------------------------------------------------------
@@ -74,6 +77,21 @@ def samples(spec_dir, corner, count=None):
         raise ValueError(f"{folder}: no samples at {corner}")
     if count is not None and len(found) != count:
         raise ValueError(f"{folder}: {len(found)} samples at {corner}, not {count}")
+    return found
+
+
+def referenced(spec_dir):
+    """{(corner, sample, reference): figures} of the review's parts rerun with a given reference; any absent fails."""
+    folder = os.path.join(spec_dir, "trim")
+    if not os.path.isdir(folder):
+        raise FileNotFoundError(f"no trim runs in {spec_dir}")
+    found = {}
+    for corner, parts in REFERENCED.items():
+        for number, reference in parts:
+            run_dir = os.path.join(folder, f"{corner}_iref_ua_{reference}_sample_{number}")
+            if not os.path.isdir(run_dir):
+                raise FileNotFoundError(f"no run of {corner} sample {number} with the reference at {reference} uA")
+            found[(corner, number, reference)] = read_figures(os.path.join(run_dir, "command.log"))
     return found
 
 
@@ -174,7 +192,7 @@ def part_row(corner, number, p):
             f"| {p['err_pct']:.2f} | {p['err_search_pct']:.2f} |")
 
 
-def record(fit_dir, population_dir, command="make trim-record"):
+def record(fit_dir, population_dir, reference_dir, command="make trim-record"):
     runs = {corner: samples(fit_dir, corner, FIT_SAMPLES) for corner in CORNERS}
     fits = {corner: fit(list(runs[corner].values())) for corner in CORNERS}
     models = {corner: model_summary(fits[corner]) for corner in CORNERS}
@@ -266,6 +284,12 @@ def record(fit_dir, population_dir, command="make trim-record"):
     for corner in POPULATION:
         listed = sorted(n for n, p in population[corner].items() if p["err_pct"] > LIMIT or n in WATCHED[corner])
         lines += [part_row(corner, n, population[corner][n]) for n in listed]
+    lines += ["", "The review's part with its reference set rather than drawn:", "", f"    {REF_COMMAND}", "",
+              "| Corner | sample | IREF (uA) | I mid (mA) | code read | code | full search | 27 C error | drift "
+              "| error after trim | full search's code |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for (corner, number, _reference), p in sorted(referenced(reference_dir).items()):
+        lines.append(part_row(corner, number, p))
     return "\n".join(lines) + "\n"
 
 
@@ -273,9 +297,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim model fitted to transistor samples, beside a population")
     parser.add_argument("fit_dir", help="spec folder of the trim bench's run at the five corners, for the fit")
     parser.add_argument("population_dir", help="spec folder of the trim bench's population at ff_hot and ff_cold")
+    parser.add_argument("reference_dir", help="spec folder of the review's parts rerun with a given reference")
     parser.add_argument("out", help="Markdown file to write")
     args = parser.parse_args(argv)
-    text = record(args.fit_dir, args.population_dir)
+    text = record(args.fit_dir, args.population_dir, args.reference_dir)
     with open(args.out, "w") as f:
         f.write(text)
     print(text)

@@ -230,22 +230,27 @@ whole front end's zap rows are met there, and the item is listed in `signoff/pen
 
 ## 8. Bias and trim
 
-The LNA current is set by a 1:10 replica of its input pair, fed by a PMOS mirror from a reference mirror with a
-binary DAC of 1, 2, 4 and 8 units on a base of 38.5 units. Its law, with I_t the DAC's current and I_s the loop's
-fixed 22-unit sink, is
+The LNA current is set by a 1:5 replica of its input pair, fed by a PMOS mirror from a reference mirror with a
+binary DAC of 1, 2, 4 and 8 units on a base of 45.5 units. Its law, with I_t the DAC's current and I_s the loop's
+fixed 23-unit sink, is
 
-    I_LNA = 10 (9.75 I_t - I_s),    I_t = IREF (38.5 + code) / 43.5
+    I_LNA = 5 (17.125 I_t - I_s),    I_t = IREF (45.5 + code) / 43.5,    I_s = 23 IREF / 43.5
 
-so one code is 2.26 % of the mid-code current and the reach is -18.1 % to +15.8 % of it.
+so one code is 1.92 % of the mid-code current and the reach is -15.3 % to +13.4 % of it by the law (1.93 %,
+-15.4 % and +13.6 % on transistors at ff). The mid code sits 3 % above 5 mA, so that the spread of the mid-code
+current over mismatch and the reference's +-5 % has equal room at both ends. The IREF pin sits at 0.53 to 0.84 V
+over the corners, which is the compliance the reference must give.
 
 Production trim needs two measurements of the LNA's supply current at 27 C and VDD = 1.2 V, and `tools/trim.py`
 is called once after each. The first, at the mid code (1000), gives the code to read next; the second, at that
-code, gives the code to set, the nearest to the target on the line through the two readings:
+code, gives the code to set, the nearest to the target on the line through the two readings. The target is aimed
+0.4 % below 5 mA, which centres the held code's drift over supply and temperature (-0.47 % at ss_cold to +0.89 % at
+ff_hot, the means of 200 samples):
 
-    tools/trim.py 4.9191
-    read_code = 9
-    tools/trim.py 4.9191 9 5.0332
-    code = 9
+    tools/trim.py 5.1478
+    read_code = 6
+    tools/trim.py 5.1478 6 4.9504
+    code = 6
 
 The code is then held over supply and temperature. The trim bench does exactly this on transistors for each of 20
 mismatch samples at each corner (with the reference drawn within +-5 % from the sample's seed), prints the error

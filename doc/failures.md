@@ -297,3 +297,62 @@ Magic script.
   The drv bench at tt (`signoff sim signoff/switchguard.toml drv --corner tt`, schematic) gave break-before-make
   margins of 74.34, 68.19, 22.90 and 77.18 ns with the routed netlist, against 74.29, 68.23, 22.84 and 77.25 ns
   with the hand-placed one.
+
+## 32. The trim failed in the tail of its population
+- What: 200 samples of the trim bench at ff (`signoff sim signoff/switchguard.toml trim --corner ff_hot,ff_cold
+  --samples 200`) gave 4.31 % after trim on sample 149 at ff_cold, at code 15, the end of the reach, and 3.84 % at
+  ff_hot with the two-reading script of failure 33, against 4 %; CI's 20 samples a corner had shown 3.72 % at worst. The mid-code current spread by 5.4 % (one sigma), and code 15 reached
+  only +16.1 % of it. The held code drifted +2.2 % from 27 C, 1.2 V to ff_hot.
+- Cause of the spread: the kit draws each instance's L once, 2 nm at any width, which is 1.5 % of 0.13 um. Runs
+  with the mismatch on in one group of devices at a time (ff, 100 samples, reference at 50 uA) gave M1 2.6 %, the
+  replica's M1 3.1 %, the PMOS mirror 0.5 % and every other group under 0.15 %.
+- Cause of the drift: the off bits' drain switches leaked 0.41 uA into PG at 125 C (0.8 %), the reference mirror
+  ran in triode (0.4 %), the PMOS mirror's drains moved apart (0.5 %), and the sink lost its cascode's headroom
+  (0.2 %).
+- Fix: M1 in two instances of 30 fingers and the replica 1:5 in six instances of two fingers (device spread 2.6 %);
+  a stacked-diode reference mirror; bits switched at their units' gates; no cascode on the sink; step 1.93 % with
+  reach -15.4 % to +13.6 %, the mid code 3 % above 5 mA so that both ends have equal room. The drift at ff_hot is
+  now +0.89 % (mean) and the production trim aims 0.4 % low.
+- Attempts on the way, each run with the trim or rx bench at ff or tt:
+  - M1 as thirty two-finger instances cut the spread further but cost 1.3 dB of gain (20.88 to 19.58 dB at tt)
+    and 3 dB of S11, because the kit adds its outer fringe capacitance once an instance (gate capacitance 0.67 to
+    0.79 pF in a lone-device AC run). Two instances cost 0.04 dB.
+  - Wider mirror units with the old resistor-biased cascode put the input cascode in triode (drains at 0.15 V), and
+    the DAC's output still drifted +1.1 % at ff_hot. A current-steering DAC removed the leak but kept a switch in
+    the current path.
+  - A 1:10 replica with M1 in two gave 3.13 % of device spread against 2.64 % at 1:5; single-finger replica
+    instances gave 2.67 %; longer cascodes (L 4u, 8u) moved the ff_hot drift by under 0.1 %; the replica's drain at
+    VDD - 0.19 V saved 0.1 % but left the PMOS output at the edge of saturation at 125 C.
+  - The first centring (base 47.5 units, mirror x16.5) left the population's +3.5 sigma end at 5.006 mA on code 0,
+    outside the reach. Base 45.5 units and x17.125 centre it.
+- Cost: RX power 7.82 mW at tt (was 7.0), and the IREF pin sits at 0.53 to 0.84 V, the compliance the reference
+  must give.
+
+## 33. The production trim picked a code that was not the nearest
+- What: on the bias of failure 32's start, 12 of 200 ff parts got a code one off the nearest. ff_hot sample 37
+  took code 11 (3.94 %) where code 10 gave 1.72 %, and sample 23 with its reference at 52.0 uA took code 12
+  (4.66 %) where code 11 gave 2.46 %.
+- Cause: the script took one step as the law's 2.260 % of the mid-code current, and a part's step at ff is
+  2.305 +- 0.035 %.
+- Fix: a second reading at the code that the first gives, and the code nearest the target on the line through the
+  two readings. The review's parts are kept as test cases (`tests/cases/trim_review_parts.csv`), each now given its
+  nearest code.
+- Run: the trim bench at ff_hot and ff_cold, 200 samples, with the old and the new script on the old bias.
+
+## 34. The model's trim record claimed every part
+- What: `make trim-record` gave 100.00 % yield at 4 % over 10000 draws a corner, with a worst of 3.44 % at ff_hot,
+  where 16 of 245 transistor samples were above it.
+- Cause: one drift a corner with no spread, the production law taken as the DAC's true behaviour, and a ratio
+  spread from Pelgrom's law of about 3 % where the transistors gave 4.6 %.
+- Fix: the record fits the ratio spread, the DAC's span error and each part's drift (on a line in its ratio) to
+  a draw of transistor samples of its own (`--seed 2`, 50 a corner), trims each model part with the two readings
+  of production, and sets the result beside the 200-sample population. The model's device sigmas count a device's
+  instances, since the kit draws L once an instance.
+- Run: `make trim-population` and `make trim-record` (doc/trim_record.md).
+
+## 35. A fresh clone's first command gave no figure
+- What: `make sim` on a fresh clone printed "there is no file build/layout/trsw.gds" for every bench with a drawn
+  block, and no figure for them.
+- Cause: the drawn blocks' GDS is built, never committed, and `make sim` did not build it.
+- Fix: `make sim` and `make bench` build the layouts first.
+- Run: `make sim` in a fresh clone.

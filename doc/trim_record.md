@@ -13,7 +13,7 @@ Each corner's model draws 10000 parts (seed 7). A part takes its reference unifo
 and its mid-code current at the nominal reference, the DAC's span against the law, each bit's weight
 and its drift from 27 C and 1.2 V to the corner as the transistor samples spread them. It is trimmed
 as in production (a code from the mid-code current, one more reading at that code, and the code nearest
-the target on the line through the two) towards 5 mA with an aim of +0.00 %, and held over its drift.
+the target on the line through the two) towards 5 mA with an aim of -0.40 %, and held over its drift.
 
 ## Fit to the transistor samples
 
@@ -23,11 +23,11 @@ scatter about the line.
 
 | Corner | samples | I mid (mA) | ratio sd (%) | span error (%) | its slope | its sd (%) | unit sd (%) | drift (%) | its slope | its sd (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 50 | 4.988 | 4.59 | +1.65 | -0.348 | 0.27 | 0.65 | +0.00 | +0.000 | 0.00 |
-| ss_cold | 50 | 4.989 | 4.74 | +1.60 | -0.400 | 0.28 | 0.66 | -0.50 | +0.016 | 0.14 |
-| ss_hot | 50 | 4.989 | 4.74 | +1.60 | -0.400 | 0.28 | 0.66 | +0.22 | -0.076 | 0.13 |
-| ff_cold | 50 | 4.981 | 4.50 | +2.04 | -0.334 | 0.31 | 0.65 | -0.32 | +0.037 | 0.10 |
-| ff_hot | 50 | 4.981 | 4.50 | +2.04 | -0.334 | 0.31 | 0.65 | +2.23 | -0.065 | 0.13 |
+| tt | 50 | 5.178 | 2.99 | +0.83 | -0.333 | 0.25 | 1.09 | +0.00 | +0.000 | 0.00 |
+| ss_cold | 50 | 5.187 | 3.09 | +1.01 | -0.371 | 0.25 | 1.08 | -0.49 | +0.037 | 0.12 |
+| ss_hot | 50 | 5.187 | 3.09 | +1.01 | -0.371 | 0.25 | 1.08 | +0.50 | -0.089 | 0.12 |
+| ff_cold | 50 | 5.164 | 2.95 | +0.76 | -0.327 | 0.26 | 1.10 | -0.24 | +0.047 | 0.10 |
+| ff_hot | 50 | 5.164 | 2.95 | +0.76 | -0.327 | 0.26 | 1.10 | +0.90 | -0.089 | 0.12 |
 
 ## Model after trim
 
@@ -36,28 +36,28 @@ aimed target at 27 C.
 
 | Corner | mean | sd | 99.7 % | worst | yield at 4 % | wrong picks | before trim, mean | before trim, worst |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.58 | 0.35 | 1.23 | 4.61 | 99.99 % | 0.44 % | 4.38 | 20.40 |
-| ss_cold | 0.70 | 0.50 | 1.95 | 5.86 | 99.93 % | 0.35 % | 4.55 | 20.51 |
-| ss_hot | 0.67 | 0.45 | 1.99 | 3.56 | 100.00 % | 0.35 % | 4.25 | 19.61 |
-| ff_cold | 0.64 | 0.43 | 1.76 | 5.22 | 99.94 % | 0.39 % | 4.44 | 20.09 |
-| ff_hot | 2.23 | 0.76 | 3.86 | 4.34 | 99.94 % | 0.39 % | 4.45 | 21.24 |
+| tt | 0.58 | 0.40 | 1.45 | 1.53 | 100.00 % | 0.98 % | 4.56 | 19.15 |
+| ss_cold | 0.91 | 0.57 | 2.11 | 2.28 | 100.00 % | 0.86 % | 4.47 | 19.43 |
+| ss_hot | 0.55 | 0.36 | 1.67 | 1.98 | 100.00 % | 0.86 % | 4.92 | 19.03 |
+| ff_cold | 0.73 | 0.50 | 1.86 | 2.04 | 100.00 % | 0.92 % | 4.31 | 18.81 |
+| ff_hot | 0.66 | 0.47 | 1.97 | 2.31 | 100.00 % | 0.92 % | 4.85 | 18.54 |
 
 ## Model against the transistor population
 
 | Corner | source | parts | mean | sd | 99.7 % | worst | above 4 % | before trim, mean | before trim, worst | wrong picks |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot | model | 10000 | 2.23 | 0.76 | 3.86 | 4.34 | 6 | 4.45 | 21.24 | 39 |
-| ff_hot | transistors | 200 | 2.15 | 0.75 | 3.84 | 3.84 | 0 | 4.37 | 16.40 | 0 |
-| ff_cold | model | 10000 | 0.64 | 0.43 | 1.76 | 5.22 | 6 | 4.44 | 20.09 | 39 |
-| ff_cold | transistors | 200 | 0.67 | 0.49 | 4.31 | 4.31 | 1 | 4.52 | 18.14 | 0 |
+| ff_hot | model | 10000 | 0.66 | 0.47 | 1.97 | 2.31 | 0 | 4.85 | 18.54 | 92 |
+| ff_hot | transistors | 200 | 0.67 | 0.46 | 1.94 | 1.94 | 0 | 4.46 | 13.47 | 4 |
+| ff_cold | model | 10000 | 0.73 | 0.50 | 1.86 | 2.04 | 0 | 4.31 | 18.81 | 92 |
+| ff_cold | transistors | 200 | 0.72 | 0.51 | 1.83 | 1.83 | 0 | 4.02 | 13.32 | 4 |
 
-At ff_hot the model's error after trim has a mean of 2.23 % and an sd of 0.76 % against 2.15 % and 0.75 % on
-transistors, its 99.7 % point is 3.86 % against a worst of 3.84 % in 200 transistor samples, and it puts 0.06 % of
+At ff_hot the model's error after trim has a mean of 0.66 % and an sd of 0.47 % against 0.67 % and 0.46 % on
+transistors, its 99.7 % point is 1.97 % against a worst of 1.94 % in 200 transistor samples, and it puts 0.00 % of
 parts above 4 % where the transistors put 0 of 200.
 
-At ff_cold the model's error after trim has a mean of 0.64 % and an sd of 0.43 % against 0.67 % and 0.49 % on
-transistors, its 99.7 % point is 1.76 % against a worst of 4.31 % in 200 transistor samples, and it puts 0.06 % of
-parts above 4 % where the transistors put 1 of 200.
+At ff_cold the model's error after trim has a mean of 0.73 % and an sd of 0.50 % against 0.72 % and 0.51 % on
+transistors, its 99.7 % point is 1.86 % against a worst of 1.83 % in 200 transistor samples, and it puts 0.00 % of
+parts above 4 % where the transistors put 0 of 200.
 
 ## Transistor parts above 4 % and the review's parts
 
@@ -66,7 +66,16 @@ the error at the corner of the code that the full 16-code search picks.
 
 | Corner | sample | IREF (uA) | I mid (mA) | code read | code | full search | 27 C error | drift | error after trim | full search's code |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ff_hot | 13 | 48.80 | 4.6294 | 12 | 11 | 11 | 0.92 | +2.40 | 1.46 | 1.46 |
-| ff_hot | 23 | 52.12 | 4.6403 | 11 | 11 | 11 | 0.51 | +3.24 | 2.70 | 2.70 |
-| ff_hot | 37 | 50.91 | 4.7281 | 11 | 10 | 10 | 0.98 | +2.72 | 1.72 | 1.72 |
-| ff_cold | 149 | 47.86 | 4.1265 | 15 | 15 | 15 | 3.33 | -1.02 | 4.31 | 4.31 |
+| ff_hot | 13 | 48.80 | 4.9747 | 8 | 8 | 8 | 0.51 | +0.95 | 0.44 | 0.44 |
+| ff_hot | 23 | 52.12 | 5.3372 | 5 | 5 | 5 | 0.54 | +1.04 | 1.59 | 1.59 |
+| ff_hot | 37 | 50.91 | 5.3987 | 4 | 4 | 4 | 0.32 | +0.78 | 0.46 | 0.46 |
+| ff_cold | 149 | 47.86 | 5.1105 | 7 | 7 | 7 | 0.39 | -0.12 | 0.28 | 0.28 |
+
+The review's part with its reference set rather than drawn:
+
+    signoff sim signoff/switchguard.toml trim --corner ff_hot --samples 23 --at iref_ua=51.8,52.0
+
+| Corner | sample | IREF (uA) | I mid (mA) | code read | code | full search | 27 C error | drift | error after trim | full search's code |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 23 | 51.80 | 5.3038 | 5 | 5 | 5 | 0.09 | +1.04 | 0.95 | 0.95 |
+| ff_hot | 23 | 52.00 | 5.3244 | 5 | 5 | 5 | 0.30 | +1.04 | 1.35 | 1.35 |
