@@ -53,6 +53,7 @@ bench: layout
 
 crossings: layout
 	signoff sim crossings/switchguard.toml $(CROSS_WHOLE) --corner $(CROSSINGS) --out build/crossings/switchguard
+	signoff sim crossings/switchguard.toml trim loop --corner $(CROSSINGS) --out build/crossings/trim
 	signoff sim crossings/switchguard.toml drv --corner ff_cold,ff_hot --samples 20 --out build/crossings/mismatch
 	signoff sim crossings/esd_trig.toml esd_trig_fire esd_trig_hold --corner $(CROSSINGS) --out build/crossings/esd_trig
 	signoff sim crossings/swdrv.toml bbm --corner $(CROSSINGS) --out build/crossings/swdrv

@@ -23,15 +23,17 @@ The figures below are from `make crossings`, whose commands are:
 
     signoff sim crossings/switchguard.toml rx stab lna_rx loop drv hbm leak ramp trim tx main \
         --corner ss_cold_high,ff_hot_low,ss_best_passives,ff_worst_passives --out build/crossings/switchguard
-    signoff sim crossings/switchguard.toml trim --corner ... --out build/crossings/trim
+    signoff sim crossings/switchguard.toml trim loop --corner ... --out build/crossings/trim
     signoff sim crossings/esd_trig.toml esd_trig_fire esd_trig_hold --corner ... --out build/crossings/esd_trig
     signoff sim crossings/swdrv.toml bbm --corner ... --out build/crossings/swdrv
     signoff sim crossings/clamp.toml clamp_zap --corner ... --out build/crossings/clamp
     signoff sim crossings/trsw.toml trsw_loss --corner ... --out build/crossings/trsw
 
 The whole front end's rows are listed first, then each drawn block's own rows. "Worst" is the worst of the four
-crossings. The trim rows come from the second command, run once the code was picked by the production trim script
-from one mid-code current (the first, with a search over all 16 codes, gave 2.76 % worst).
+crossings. The bias loop and trim rows come from the second command, run after the bias was redesigned for its
+mismatch population (failure 32), with the production trim of two readings. The other rows are from the first
+command on the earlier bias (a 1:10 replica at 5.03 mA, where the present one runs the LNA 3 % higher at the mid
+code), and were not run again.
 
 | Row | Limit | Worst | Where | Least | Greatest |
 |---|---|---|---|---|---|
@@ -39,7 +41,7 @@ from one mid-code current (the first, with a search over all 16 codes, gave 2.76
 | RX noise figure | <= 5.5 dB | 3.69 dB | ss_best_passives | 2.02 dB | 3.69 dB |
 | S11 (stretch) | <= -10 dB | -15.4 dB | ss_best_passives | -20.7 dB | -15.4 dB |
 | Stability mu | >= 1 | 1.002 | ss_cold_high | 1.002 | 1.002 |
-| Bias loop phase margin | >= 45 deg | 64.2 deg | ff_worst_passives | 64.2 deg | 72.8 deg |
+| Bias loop phase margin | >= 45 deg | 61.0 deg | ss_cold_high | 61.0 deg | 67.6 deg |
 | VDD current after power-up | >= 4.5 mA | 5.66 mA | ss_best_passives | 5.66 mA | 5.76 mA |
 | TX loss | <= 1.5 dB | 1.17 dB | ss_best_passives | 0.78 dB | 1.17 dB |
 | TX isolation (stretch) | >= 25 dB | 44.3 dB | ss_best_passives | 44.3 dB | 46.7 dB |
@@ -49,9 +51,9 @@ from one mid-code current (the first, with a search over all 16 codes, gave 2.76
 | HBM, LNA gate | <= 3 V | 1.02 V | ss_best_passives | 0.91 V | 1.02 V |
 | Leakage at 125 C, 3.6 V | <= 2 uA | 0.35 uA | ff_worst_passives | 0.04 uA | 0.35 uA |
 | Clamp gate on a 10 us ramp | <= 0.25 V | 52.6 mV | ff_worst_passives | 37.5 mV | 52.6 mV |
-| Bias error after trim, 20 samples each | <= 4 % | 3.05 % | ff_hot_low, sample 13 | 0.02 % | 3.05 % |
-| Bias error before trim (printed) | none | | | 0.03 % | 10.8 % |
-| Trim DAC's differential non-linearity | <= 0.5 LSB | 0.018 LSB | ss_best_passives | 0.007 LSB | 0.018 LSB |
+| Bias error after trim, 20 samples each | <= 4 % | 1.71 % | ff_hot_low, sample 10 | 0.01 % | 1.71 % |
+| Bias error before trim (printed) | none | | | 0.21 % | 12.2 % |
+| Trim DAC's differential non-linearity | <= 0.5 LSB | 0.006 LSB | ss_best_passives | 0.004 LSB | 0.006 LSB |
 | Main: RX gain | >= 10 dB | 18.99 dB | ff_hot_low | 18.99 dB | 22.11 dB |
 | Main: TX loss | <= 1.5 dB | 1.17 dB | ss_best_passives | 0.79 dB | 1.17 dB |
 | Break-before-make, RX pair, RX to TX | >= 0 ns | 72.5 ns | ss_cold_high | 72.5 ns | 102.0 ns |
