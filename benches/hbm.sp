@@ -32,8 +32,10 @@ XMmix  0      mg   0  0  sg13_lv_nmos  w=16u  l=0.13u  ng=4
 
 .control
 * the detector releases the RX gates 200 to 300 ns into the zap: the run goes
-* on to 1 us to see ANT carry the tail
-tran 0.01n 1u 0 0.05n uic
+* on to 1 us to see ANT carry the tail. The truncation error keeps the step near
+* 20 ps on the zap's front, which resolves the input ringing, so 0.5 ns bounds
+* it only in the tail.
+tran 0.01n 1u 0 0.5n uic
 
 * peaks of |v|
 let aant = abs(v(ant))

@@ -28,7 +28,7 @@ Rgth   gth_s   G_TXSH  100
 
 .control
 * 40 detector time constants, read over the last 2 us
-tran 10n 20u
+tran 10n 20u 0 100n
 meas tran itrig avg i(Vhtrig) from=18u to=20u
 meas tran iclamp avg i(Vhcl) from=18u to=20u
 meas tran vbus find v(esdbus) at=20u

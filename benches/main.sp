@@ -2,10 +2,11 @@ main: whole front end, power-up, RX, RX to TX, TX, TX to RX, RX
 *-------------------------------------------------------------------------------
 * main.sp  Whole front end through power-up and both mode changes
 *-------------------------------------------------------------------------------
-* Both supply orders are run. Each tone window is 48 ns, with a breakpoint every
-* eighth of a period, and each wait before a window is 17 us, five time
-* constants of ANT's bias. Gain is read against the incident wave (10 mV, half
-* the port EMF) and TX loss against 8 dBm available.
+* Both supply orders are run. Each tone window is 24 ns, with a breakpoint every
+* eighth of a period, and is read over 20 periods from 14 ns on. Each wait
+* before a window is 17 us, five time constants of ANT's bias. Gain is read
+* against the incident wave (10 mV, half the port EMF) and TX loss against
+* 8 dBm available.
 .include ip/switchguard.sp
 .param order=0
 .param per=4.0983607e-10 tg={per/8}
@@ -27,18 +28,18 @@ Rt0 T0 0 1k
 Iref VDD IREF 50u
 Rref IREF 0 10meg
 *--- Antenna port, RX tone in windows 1 and 3 ------------------------------------------------
-Venr envr 0 PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+47n} 1 {tw1+48n} 0 {tw3} 0 {tw3+1n} 1 {tw3+47n} 1 {tw3+48n} 0)
+Venr envr 0 PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+23n} 1 {tw1+24n} 0 {tw3} 0 {tw3+1n} 1 {tw3+23n} 1 {tw3+24n} 0)
 Bant s 0 V = v(envr) * 0.02 * sin(2*pi*2.44e9*time)
 Rport s p 50
 Cboard p ANT 100p
 *--- TX port, 8 dBm available in window 2 ------------------------------------------------------
-Vent envt 0 PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+47n} 1 {tw2+48n} 0)
+Vent envt 0 PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+23n} 1 {tw2+24n} 0)
 Btx st 0 V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
 Rtx st TXIN 50
 *--- Time grid in the tone windows -------------------------------------------------------------
-Vg1 g1 0 PULSE(0 1m {tw1} {tg} {tg} {tg} {4*tg} 234)
-Vg2 g2 0 PULSE(0 1m {tw2} {tg} {tg} {tg} {4*tg} 234)
-Vg3 g3 0 PULSE(0 1m {tw3} {tg} {tg} {tg} {4*tg} 234)
+Vg1 g1 0 PULSE(0 1m {tw1} {tg} {tg} {tg} {4*tg} 117)
+Vg2 g2 0 PULSE(0 1m {tw2} {tg} {tg} {tg} {4*tg} 117)
+Vg3 g3 0 PULSE(0 1m {tw3} {tg} {tg} {tg} {4*tg} 117)
 Rg1 g1 0 1meg
 Rg2 g2 0 1meg
 Rg3 g3 0 1meg
@@ -56,7 +57,7 @@ while run < 2
   tran 0.1n 64.3u 0 200n
   let w = 2*pi*2.44e9
   let t0 = 30u + 14n
-  let t1 = t0 + 80*4.0983607e-10
+  let t1 = t0 + 20*4.0983607e-10
   let vc = v(lna_out)*cos(w*time)
   let vs = v(lna_out)*sin(w*time)
   meas tran a1c integ vc from=$&t0 to=$&t1
@@ -65,7 +66,7 @@ while run < 2
   meas tran ant1 avg v(ant) from=$&t0 to=$&t1
   meas tran idd1 avg i(vdd) from=$&t0 to=$&t1
   let t0 = 47.1u + 14n
-  let t1 = t0 + 80*4.0983607e-10
+  let t1 = t0 + 20*4.0983607e-10
   let pc = (v(p)-v(s))*cos(w*time)
   let ps = (v(p)-v(s))*sin(w*time)
   meas tran a2c integ pc from=$&t0 to=$&t1
@@ -75,7 +76,7 @@ while run < 2
   meas tran ant2 avg v(ant) from=$&t0 to=$&t1
   meas tran anttr2 min v(ant) from=$&t0 to=$&t1
   let t0 = 64.2u + 14n
-  let t1 = t0 + 80*4.0983607e-10
+  let t1 = t0 + 20*4.0983607e-10
   meas tran a3c integ vc from=$&t0 to=$&t1
   meas tran a3s integ vs from=$&t0 to=$&t1
   let rx3 = 20*log10(2/(t1-t0)*sqrt(a3c^2+a3s^2)/0.01)
