@@ -2,11 +2,11 @@ main: whole front end, power-up, RX, RX to TX, TX, TX to RX, RX
 *-------------------------------------------------------------------------------
 * main.sp  Whole front end through power-up and both mode changes
 *-------------------------------------------------------------------------------
-* Both supply orders are run. Each tone window is 24 ns, with a breakpoint every
-* eighth of a period, and is read over 20 periods from 14 ns on. Each wait
-* before a window is 17 us, five time constants of ANT's bias. Gain is read
-* against the incident wave (10 mV, half the port EMF) and TX loss against
-* 8 dBm available.
+* Both supply orders are run. Each tone window is 24 ns and is read over 20
+* periods from 14 ns on, with a breakpoint every eighth of a period from 24
+* periods in to the end of the read. Each wait before a window is 17 us, five
+* time constants of ANT's bias. Gain is read against the incident wave (10 mV,
+* half the port EMF) and TX loss against 8 dBm available.
 .include ip/switchguard.sp
 .param order=0
 .param per=4.0983607e-10 tg={per/8}
@@ -37,9 +37,9 @@ Vent envt 0 PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+23n} 1 {tw2+24n} 0)
 Btx st 0 V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
 Rtx st TXIN 50
 *--- Time grid in the tone windows -------------------------------------------------------------
-Vg1 g1 0 PULSE(0 1m {tw1} {tg} {tg} {tg} {4*tg} 117)
-Vg2 g2 0 PULSE(0 1m {tw2} {tg} {tg} {tg} {4*tg} 117)
-Vg3 g3 0 PULSE(0 1m {tw3} {tg} {tg} {tg} {4*tg} 117)
+Vg1 g1 0 PULSE(0 1m {tw1+24*per} {tg} {tg} {tg} {4*tg} 61)
+Vg2 g2 0 PULSE(0 1m {tw2+24*per} {tg} {tg} {tg} {4*tg} 61)
+Vg3 g3 0 PULSE(0 1m {tw3+24*per} {tg} {tg} {tg} {4*tg} 61)
 Rg1 g1 0 1meg
 Rg2 g2 0 1meg
 Rg3 g3 0 1meg
