@@ -96,7 +96,7 @@ LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the R
 
 ## Commands
 
-    make sim        # every bench once at tt, ending with one table of its figures
+    make sim        # the layouts, then every bench once at tt, ending with one table of its figures
     make test       # what CI runs (.ci/run): Python packages, tests, layouts, then signoff run on each configuration
     make layout     # every drawn block's GDS from its Magic script (build/layout/)
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)

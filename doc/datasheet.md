@@ -287,7 +287,7 @@ The table gives the crossings' worst figures for the rows with the least margin.
 | RX noise figure | 5.5 dB | 3.69 dB (ss devices, best-case passives) |
 | TX loss | 1.5 dB | 1.17 dB (ss devices, best-case passives) |
 | HBM, ANT | 6 V | 5.03 V (ss devices, best-case passives) |
-| Error after trim, 20 samples a crossing | 4 % | 3.05 % (ff, 125 C, 1.08 V, 3.0 V) |
+| Error after trim, 20 samples a crossing | 4 % | 1.71 % (ff, 125 C, 1.08 V, 3.0 V) |
 | Break-before-make, TX pair, RX to TX | 0 ns | 21.6 ns (ss, -40 C, 1.32 V, 3.6 V) |
 
 Matching matters in the bias replica and its DAC, which the trim rows take over 20 samples at every corner and
