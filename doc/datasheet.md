@@ -268,10 +268,24 @@ The table gives the LNA current's error in the CI run (bias and LNA as schematic
 | Error before trim (mid code) | printed | 10.28 % | 11.18 % (ss_cold, sample 4) |
 | DAC differential non-linearity, nominal | 0.5 LSB | 0.010 LSB | 0.016 LSB (ff_cold) |
 
-Most of the error after trim at ff_hot is the held code's drift from 27 C and 1.2 V to 125 C and 1.32 V, +2.1 % at
-the mid code. The model's record (`doc/trim_record.md`, `make trim-record`) draws 10000 parts a corner from the
-spreads of transistor samples, trims each with the same two readings, and sets the result beside 200 transistor
-samples at ff_hot and ff_cold (`make trim-population`).
+CI's 20 samples a corner cannot show the tail of the population, so the trim bench was also run over 200 samples
+at ff_hot and at ff_cold (`make trim-population`, bias and LNA as schematics), the corners with the widest spread
+and the largest drift. The table gives the error after production trim there, beside the model's record
+(`make trim-record`, `doc/trim_record.md`), which draws 10000 parts a corner from spreads fitted to a separate
+draw of 50 transistor samples a corner and trims each with the same two readings.
+
+| Figure | Limit | ff_hot | ff_cold |
+|---|---|---|---|
+| Transistors, 200 samples: mean and sd | | 0.67 % and 0.46 % | 0.72 % and 0.51 % |
+| Transistors, 200 samples: worst | 4 % | 1.94 % (sample 153) | 1.83 % (sample 20) |
+| Transistors, 200 samples: error before trim, worst | printed | 13.47 % | 13.32 % |
+| Model, 10000 parts: mean, sd and 99.7 % point | | 0.66 %, 0.47 %, 1.97 % | 0.73 %, 0.50 %, 1.86 % |
+| Model, 10000 parts: worst | 4 % | 2.31 % | 2.04 % |
+
+No transistor sample is above 3.5 %. The held code's drift from 27 C and 1.2 V, which the aim of 0.4 % centres,
+is +0.89 % at ff_hot and -0.25 % at ff_cold (means over the populations), and the reference's +-5 % with the
+replica's mismatch spreads the mid-code current by 4.0 % (one sigma), inside the reach of codes 0 and 15 at
+3.5 sigma.
 
 ## 9. Crossings and mismatch
 
