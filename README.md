@@ -41,7 +41,9 @@ The pictures are written by `layout/render.py` (`make layout-png`).
 ## Results
 
 The table below gives every row of the specification and the project's own rows, typical and worst of the five
-corners, from two runs of this revision. The schematic columns come from `signoff sim signoff/switchguard.toml rx
+corners, from two runs of revision fd3e317, before the bias was redesigned for the tail of its trim
+population (failure 32 in `doc/failures.md`); the bias, trim and power rows of this revision are given below the
+table. The schematic columns come from `signoff sim signoff/switchguard.toml rx
 stab loop tx hbm leak ramp power main trim drv model --schematic --out build/schematic`, with every block as its
 schematic; the logic's rows were not part of that run. The extracted columns come from CI (`.ci/run` on a clean
 clone, `signoff run signoff/switchguard.toml`, SIGNOFF PASS), where the switch, trigger and detector, clamp and
@@ -88,6 +90,15 @@ plots are in the datasheet, `doc/datasheet.md`.
 | tx_ant_trough_vswr2 | >= 0 | V |  | 0.1535 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |  | 0.1531 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
 | tx_ant_trough | >= 0 | V | 0.4795 | 0.3676 (ss_cold) | met | 0.4791 | 0.3687 (ss_cold) | met |
 | trim_dnl | <= 0.5 | LSB | 0.01 | 0.0162 (ff_cold) | met | 0.01 | 0.0162 (ff_cold) | met |
+
+The bias of this revision (a 1:5 replica in six instances, M1 in two, production trim from two readings aimed
+0.4 % low) was run outside CI over 200 mismatch samples at ff_hot and at ff_cold (`make trim-population`, bias and
+LNA as schematics). The error after trim has a mean of 0.67 % and 0.72 %, an sd of 0.46 % and 0.51 %, and a worst of
+1.94 % (ff_hot, sample 153) and 1.83 % (ff_cold, sample 20), against 4 %; no sample is above 3.5 %, and the error
+before trim reaches 13.5 %. The model's record, set beside that population, is `doc/trim_record.md`. At tt the
+bias now draws 3 % more LNA current at the mid code: RX power is 7.82 mW (`signoff sim signoff/switchguard.toml
+power --corner tt`, schematic), and RX gain 20.93 dB and NF 2.654 dB with the drawn blocks extracted (`make sim
+BENCHES="rx tx"` on a fresh clone).
 
 The planted faults are caught in CI: `clamp_rc_swapped` (the clamp detector's R and C in each other's place) fails
 LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the RX shunt's source strap) fails LVS in

@@ -228,6 +228,9 @@ VDDH ramp lifts the clamp's gate by at most 50.1 mV (CI run). The trigger block'
 at least 3 V 5 ns into the zap, is missed at ff_cold with 2.89 V (`signoff run signoff/esd_trig.toml` in CI); the
 whole front end's zap rows are met there, and the item is listed in `signoff/pending`.
 
+The summary tables above are from the runs of revision fd3e317, before the bias was redesigned for the tail of its
+trim population (failure 32); the bias and trim figures of this revision are in this section.
+
 ## 8. Bias and trim
 
 The LNA current is set by a 1:5 replica of its input pair, fed by a PMOS mirror from a reference mirror with a
