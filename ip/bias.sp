@@ -1,6 +1,6 @@
-* ------------------------------------------------------------------------------
+*------------------------------------------------------------------------------
 * bias.sp  LNA bias from a trimmed 1:5 replica loop
-* ------------------------------------------------------------------------------
+*------------------------------------------------------------------------------
 .subckt bias IREF TRIM0 TRIM1 TRIM2 TRIM3 VBIAS VCAS VDD VSS
 
 *--- Reference mirror, L 8u, two 1u fingers a unit -----------------------------
