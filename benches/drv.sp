@@ -8,7 +8,7 @@ drv: drivers and mode logic into the switch, break-before-make and safe state
 * the switch's own gates: below threshold a MOS gate holds only part of its
 * inversion charge, so a capacitor load would flatter the margins.
 
-*--- Supplies and mode ----------------------------------------------------------------
+*--- Supplies and mode ----------------------------------------------------------
 Vvddh vddh_s 0 pwl(0 0 10u {vddh})
 Rvddh vddh_s VDDH 1
 Vvdd vdd_s 0 pwl(0 0 15u 0 15.2u {vdd})
@@ -18,16 +18,21 @@ Rsel sel_s RX_SEL 100
 Xctl RX_SEL en_rs en_rh en_ts en_th VDD 0 swctl
 Xdrv en_rs en_rh en_ts en_th G_RXSER G_RXSH G_TXSER G_TXSH VDD VDDH 0 swdrv
 
-*--- Switch as load, pull-ups off ---------------------------------------------------------
+*--- Switch as load, pull-ups off -----------------------------------------------
 Xsw ANT RXN TXIN G_RXSER G_RXSH G_TXSER G_TXSH ESDBUS ESDBUS VDDH 0 trsw
 Rbus VDDH ESDBUS 200k
 Cboard ANT p 100p
 Rport p 0 50
 Rtx TXIN 0 50
-.options method=gear reltol=1e-4
+
+*--- Analysis -------------------------------------------------------------------
+* Steps up to 20 ns: the 90 % crossings on the slow gate tails are read
+* between points. trtol=1 resolves the detector's sub-ns flip at power-up,
+* which read the VDDH peak 2.4 % high at the default 7.
+.options method=gear reltol=1e-4 trtol=1
 .control
 save v(xsw.grs) v(xsw.grh) v(xsw.gts) v(xsw.gth) i(Vvddh) v(VDDH) v(VDD) v(xdrv.PDN)
-tran 0.5n 30u 0 2n
+tran 0.5n 30u 0 20n
 let ivddh = -i(Vvddh)
 let vh = v(VDDH)
 * VDDH up, VDD low
