@@ -4,7 +4,7 @@ drv: drivers and mode logic into the switch, break-before-make and safe state
 *-------------------------------------------------------------------------------
 * VDDH ramps with VDD low (safe state), VDD comes up in RX at 15 us, RX to TX
 * at 20 us and back at 25 us. Crossings are read at the switch gates behind Rg,
-* at 0.7 V and at 0.4 V, the lowest threshold of the five corners. The loads are
+* at 0.7 V and at 0.4 V, just under the lowest threshold of the five corners. The loads are
 * the switch's own gates: below threshold a MOS gate holds only part of its
 * inversion charge, so a capacitor load would flatter the margins.
 
