@@ -4,9 +4,9 @@ drv: drivers and mode logic into the switch, break-before-make and safe state
 *-------------------------------------------------------------------------------
 * VDDH ramps with VDD low (safe state), VDD comes up in RX at 15 us, RX to TX
 * at 20 us and back at 25 us. Crossings are read at the switch gates behind Rg,
-* at 0.7 V and at 0.4 V, just under the lowest threshold of the five corners. The loads are
-* the switch's own gates: below threshold a MOS gate holds only part of its
-* inversion charge, so a capacitor load would flatter the margins.
+* at 0.7 V and at 0.4 V, just under the lowest threshold of the five corners.
+* The loads are the switch's own gates: below threshold a MOS gate holds only
+* part of its inversion charge, so a capacitor load would flatter the margins.
 
 *--- Supplies and mode ----------------------------------------------------------
 Vvddh vddh_s 0 pwl(0 0 10u {vddh})
