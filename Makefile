@@ -12,6 +12,7 @@
 # make model-band  the model's NF and gain over 2.40 to 2.48 GHz at every corner
 # make plots      the datasheet's PNGs in doc/, five corners (minutes)
 # make bench BENCH=tx CORNER=ss_hot
+# make cpu-time BENCH=tx CORNER=ss_hot  CPU time of one bench at one corner
 
 CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(wildcard signoff/*.toml))
 BLOCKS  := trsw esd_trig clamp swdrv
@@ -31,7 +32,7 @@ TRIM_FIT        ?= build/trim_record
 TRIM_POPULATION ?= build/trim_population
 TRIM_REFERENCE  ?= build/trim_reference
 
-.PHONY: sim test deps unit signoff bench layout layout-png crossings logic flow trim-population trim-record model-band plots clean
+.PHONY: sim test deps unit signoff bench cpu-time layout layout-png crossings logic flow trim-population trim-record model-band plots clean
 
 sim: layout
 	signoff sim signoff/switchguard.toml $(BENCHES) --corner tt --out build/sim
@@ -50,6 +51,14 @@ signoff:
 
 bench: layout
 	signoff sim signoff/switchguard.toml $(BENCH) --corner $(CORNER)
+
+# user and system time of the command, about 14 s of block extraction included
+cpu-time: layout
+	@mkdir -p build/cpu && rm -rf build/cpu/$(BENCH)_$(CORNER)
+	@bash -c 'TIMEFORMAT="$(BENCH) $(CORNER): %U s user, %S s sys, %R s wall"; \
+	  time signoff sim signoff/switchguard.toml $(BENCH) --corner $(CORNER) --out build/cpu/$(BENCH)_$(CORNER) \
+	  > build/cpu/$(BENCH)_$(CORNER).log 2>&1' || { tail -5 build/cpu/$(BENCH)_$(CORNER).log; exit 1; }
+	@echo "$(BENCH) $(CORNER): run folders $$(ls build/cpu/$(BENCH)_$(CORNER)/spec/$(BENCH) | tr "\n" " ")in build/cpu/$(BENCH)_$(CORNER)"
 
 crossings: layout
 	signoff sim crossings/switchguard.toml $(CROSS_WHOLE) --corner $(CROSSINGS) --out build/crossings/switchguard
