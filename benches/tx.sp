@@ -7,9 +7,9 @@ tx: TX mode, 8 dBm at TXIN, read with ANT's DC level settled under the tone
 .include benches/fixture.sp
 
 *--- TX port, 8 dBm available ---------------------------------------------------------
-* The tone rises over four periods as the integral of a Hann window: a rise
-* of whole periods without kinks sets next to no charge swinging between the
-* DC blocks.
+* The tone rises over four periods as the integral of a Hann window: over
+* whole periods and without kinks, the rise itself leaves next to no charge
+* swinging between the DC blocks.
 .param tramp=1.6393443n
 Btx    st    0     V = 1.5887*sin(2*pi*2.44e9*time) * (time < tramp ? time/tramp - sin(2*pi*time/tramp)/(2*pi) : 1)
 Rtx    st    TXIN  50
@@ -109,10 +109,11 @@ foreach run 0 1 2
     let dd = (20*sxd - sx*sd)/den
 
     * ANT's drift from the net current into its DC node. ANT's own mean still
-    * carries charge that the tone's start set swinging between the board and
-    * TX blocks and the rest of the node, through the ports with 3 to 4 ns:
-    * tens of mV/us at first, though under 0.3 mV. The blocks' currents through
-    * Rport and Rtx count that charge where it is.
+    * carries the charge that the junctions and the TX series take up as the
+    * tone starts, swinging between the board and TX blocks and the rest of
+    * the node through the ports with 3 to 4 ns: tens of mV/us at first,
+    * though under 0.3 mV. The blocks' currents through Rport and Rtx count
+    * that charge where it is.
     let pdc = mean(v(p)[$i0,$i1])
     let txdc = mean(v(txin)[$i0,$i1] - v(st)[$i0,$i1])
     let inet = cdirect*sant + pdc/rr + txdc/50
