@@ -11,6 +11,7 @@ import pytest
 
 HERE = Path(__file__).parent
 CASE = HERE / "cases" / "tone_measure.sp"
+TX_CASE = HERE / "cases" / "tx_read.sp"
 
 
 def run_deck(path, tmp_path):
@@ -46,8 +47,28 @@ def test_gain_known_answer_whatever_the_phase(known):
     assert known["gain_db"] == pytest.approx(20.000, abs=0.02)
 
 
-def test_drift_slope_sign_and_size(known):
-    assert known["drift_mv_per_us"] == pytest.approx(5.0, rel=0.02)
+@pytest.fixture(scope="module")
+def tx_known(tmp_path_factory):
+    code, text = run_deck(TX_CASE, tmp_path_factory.mktemp("tx"))
+    assert code == 0, text[-2000:]
+    return figures(text)
+
+
+def test_tx_read_is_twenty_whole_periods_less_one_step(tx_known):
+    assert tx_known["read_periods"] == pytest.approx(639 / 32, abs=1e-3)
+
+
+def test_tx_insertion_loss_known_answer(tx_known):
+    assert tx_known["il_db"] == pytest.approx(1.000, abs=0.005)
+
+
+def test_tx_trough_between_samples(tx_known):
+    assert tx_known["trough_v"] == pytest.approx(0.5, abs=5e-5)
+    assert tx_known["trough_sampled_v"] > tx_known["trough_v"]
+
+
+def test_drift_slope_sign_and_size(tx_known):
+    assert tx_known["drift_mv_per_us"] == pytest.approx(5.0, rel=0.02)
 
 
 def test_missing_node_fails(tmp_path):
@@ -56,3 +77,11 @@ def test_missing_node_fails(tmp_path):
     code, text = run_deck(broken, tmp_path)
     assert re.search(r"(?i)error|no such vector", text)
     assert "il_db" not in figures(text) or not (0.9 < figures(text)["il_db"] < 1.1)
+
+
+def test_tx_missing_node_fails(tmp_path):
+    broken = tmp_path / "broken_tx.sp"
+    broken.write_text(TX_CASE.read_text().replace("v(d)[", "v(nosuchnode)["))
+    code, text = run_deck(broken, tmp_path)
+    assert re.search(r"(?i)error|no such vector", text)
+    assert "trough_v" not in figures(text) or figures(text)["trough_v"] != pytest.approx(0.5, abs=5e-5)

@@ -1,21 +1,17 @@
-tone_measure: known-answer signals through the tone and drift measurements of the main and tx benches
+tone_measure: known-answer signals through the main bench's tone measurements
 *-------------------------------------------------------------------------------
-* tone_measure.sp  Known signals through the benches' tone measurements
+* tone_measure.sp  Known signals through the main bench's tone read
 *-------------------------------------------------------------------------------
-* The methods of main.sp and tx.sp, on each bench's stepping. Known answers:
+* The method of main.sp, on its stepping. Known answers:
 *   v(a): 0.70803 V peak at 2.44 GHz on 0.2 V DC        -> amplitude 0.70803 V, il_db = 1.000 dB
 *   v(b): 0.1 V peak, 90 degrees later, on 0.5 V DC      -> gain_db = 20 log10(0.1/0.01) = 20.000 dB
-*   v(c): 1.0 V + 5 mV/us ramp + 0.5 V peak tone         -> drift 5.000 mV/us
 Va a 0 SIN(0.2 0.70803 2.44e9 0 0 0)
 Vb b 0 SIN(0.5 0.1 2.44e9 0 0 90)
-Vc c0 0 SIN(1.0 0.5 2.44e9 0 0 0)
-Vr c c0 PWL(0 0 150n 0.75m)
 .param per=4.0983607e-10 tg={per/8}
 Vg1 g1 0 PULSE(0 1m 0 {tg} {tg} {tg} {4*tg} 488)
 Rg1 g1 0 1meg
 Ra a 0 50
 Rb b 0 50
-Rc c 0 50
 .control
 tran 0.1n 100n 0 20n
 let w = 2*pi*2.44e9
@@ -35,28 +31,5 @@ meas tran b2c integ bc from=$&t0 to=$&t1
 meas tran b2s integ bs from=$&t0 to=$&t1
 let rx = 20*log10(2/(t1-t0)*sqrt(b2c^2+b2s^2)/0.01)
 echo "gain_db = $&rx"
-* the drift fit, on tx's stepping and step control
-option trtol=100
-tran 6.4036886p 148n 0 6.4036886p
-let sx = 0
-let sxx = 0
-let sa = 0
-let sxa = 0
-let k = 0
-while k < 31
-  let ta = 20n + k*4.0983607n
-  let tb = ta + 4.0983607n
-  set ta = "$&ta"
-  set tb = "$&tb"
-  meas tran ma avg v(c) from=$ta to=$tb
-  let sx = sx + k
-  let sxx = sxx + k*k
-  let sa = sa + ma
-  let sxa = sxa + k*ma
-  let k = k + 1
-end
-let den = (31*sxx - sx*sx)*4.0983607n
-let da = (31*sxa - sx*sa)/den*1e-3
-echo "drift_mv_per_us = $&da"
 .endc
 .end
