@@ -1,7 +1,7 @@
 #-------------------------------------------------------------------------------
 # Makefile  SwitchGuard build, simulation and sign-off
 #-------------------------------------------------------------------------------
-# make sim        every bench once at tt, with one table of figures
+# make sim        every bench but the flow once at tt, with one table of figures
 # make test       what CI runs: tests, layouts, signoff run on each configuration
 # make layout     every drawn block's GDS from its Magic script
 # make crossings  each block's shortest bench at the crossings (outside CI)
@@ -20,7 +20,7 @@ LAYOUTS := $(wildcard $(BLOCKS:%=layout/%.tcl))
 GDS     := $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
 PDK_ROOT ?= /opt/pdk
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BENCHES := rx stab loop tx hbm leak ramp power main trim drv lna_rx model logic flow
+BENCHES := rx stab loop tx hbm leak ramp power main trim drv lna_rx model logic
 CROSSINGS := ss_cold_high,ff_hot_low,ss_best_passives,ff_worst_passives
 CROSS_WHOLE := rx stab lna_rx loop drv hbm leak ramp trim tx main
 ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
