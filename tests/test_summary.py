@@ -50,3 +50,20 @@ def test_missing_or_empty_values_fail(tmp_path):
 def test_model_table_needs_every_corner(tmp_path):
     with pytest.raises(FileNotFoundError):
         summary.model_values(str(tmp_path))
+
+
+def test_compare_takes_each_runs_worst_and_signs_the_change():
+    old = {"rx_gain": [("tt", 20.8), ("tt", 20.5), ("ff_hot", 19.2)]}
+    new = {"rx_gain": [("tt", 20.6), ("tt", 20.9), ("ff_hot", 19.3)]}
+    text = summary.compare(old, new)
+    assert "| rx_gain | dB | tt | 20.5 | 20.6 | +0.1 |" in text
+    assert "| rx_gain | dB | ff_hot | 19.2 | 19.3 | +0.1 |" in text
+    swapped = summary.compare(new, old)
+    assert "| rx_gain | dB | tt | 20.6 | 20.5 | -0.1 |" in swapped
+
+
+def test_compare_fails_where_the_runs_differ_in_places_or_share_no_row():
+    with pytest.raises(ValueError):
+        summary.compare({"rx_gain": [("tt", 20.8)]}, {"rx_gain": [("ss_hot", 20.8)]})
+    with pytest.raises(ValueError):
+        summary.compare({"rx_gain": [("tt", 20.8)]}, {"rx_nf": [("tt", 2.5)]})

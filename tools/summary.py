@@ -87,6 +87,30 @@ def table(sources):
     return "\n".join(lines) + "\n"
 
 
+#--- Old run against new ----------------------------------------------------------
+
+def compare(old, new):
+    """Markdown table of each row's worst at each place in both runs, and the change; rows that either run
+    lacks are left out, and a place that only one run holds fails."""
+    lines = ["| Row | Unit | Where | Old | New | Change |", "|---|---|---|---|---|---|"]
+    for row in read_rows():
+        name = row["name"]
+        if name not in old or name not in new:
+            continue
+        before, after = {}, {}
+        for points, into in ((old[name], before), (new[name], after)):
+            for where, value in points:
+                into.setdefault(where, []).append((where, value))
+        if set(before) != set(after):
+            raise ValueError(f"row {name}: the runs differ in places ({', '.join(sorted(set(before) ^ set(after)))})")
+        for where in before:
+            a, b = worst(row, before[where])[0], worst(row, after[where])[0]
+            lines.append(f"| {name} | {row.get('unit', '')} | {where} | {number(a)} | {number(b)} | {b - a:+.3g} |")
+    if len(lines) == 2:
+        raise ValueError("the two runs share no row")
+    return "\n".join(lines) + "\n"
+
+
 #--- Model's own figures ------------------------------------------------------------
 MODEL_FIGURES = (                   # row, the model bench's figure, what the figure is
     ("rx_gain",    "gain_model_db",      "model's gain"),
@@ -129,9 +153,21 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Results table from values.csv files")
     parser.add_argument("source", nargs="*", help="LABEL=PATH of a values.csv")
     parser.add_argument("--model", help="spec folder of a run of the model bench: print the model's table")
+    parser.add_argument("--compare", nargs=2, metavar=("OLD", "NEW"),
+                        help="two runs, each one or more values.csv with commas between: each row's worst in both")
     args = parser.parse_args(argv)
     if args.model:
         sys.stdout.write(model_table(args.model))
+        return 0
+    if args.compare:
+        runs = []
+        for paths in args.compare:
+            merged = {}
+            for path in paths.split(","):
+                for row, points in read_values(path).items():
+                    merged.setdefault(row, []).extend(points)
+            runs.append(merged)
+        sys.stdout.write(compare(*runs))
         return 0
     if not args.source:
         raise ValueError("no values.csv given")
