@@ -3,12 +3,12 @@ main: whole front end, power-up, RX, RX to TX, TX, TX to RX, RX
 * main.sp  Whole front end through power-up and both mode changes
 *-------------------------------------------------------------------------------
 * Both supply orders are run. Each tone window is read over 20 periods from
-* 5 ns on; each wait before a window is 17 us, five time constants of ANT's
+* 4 ns on; each wait before a window is 17 us, five time constants of ANT's
 * bias. Gain is read against the incident wave (10 mV, half the port EMF) and
 * TX loss against 8 dBm available.
 .include ip/switchguard.sp
 .param order=0
-.param per={1/2.44e9}  tr=5n  te={tr+20*per}
+.param per={1/2.44e9}  tr=4n  te={tr+20*per}
 .param tw1=30u  tc1=30.1u  tw2=47.1u  tc2=47.2u  tw3=64.2u
 
 *--- Supplies, ramped from 0 V in the order set by order ----------------------
@@ -31,23 +31,23 @@ Iref  VDD    IREF   50u
 Rref  IREF   0      10meg
 
 *--- Antenna port, RX tone in windows 1 and 3 ----------------------------------
-Venr  envr   0      PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+te} 1 {tw1+te+1n} 0 {tw3} 0 {tw3+1n} 1)
+Venr  envr   0      PWL(0 0 {tw1} 0 {tw1+1n} 1 {tw1+te} 1 {tw1+te+0.2n} 0 {tw3} 0 {tw3+1n} 1)
 Bant  s      0      V = v(envr) * 0.02 * sin(2*pi*2.44e9*time)
 Rport s      p      50
 Cboard p     ANT    100p
 
 *--- TX port, 8 dBm available in window 2 --------------------------------------
-Vent  envt   0      PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+te} 1 {tw2+te+1n} 0)
+Vent  envt   0      PWL(0 0 {tw2} 0 {tw2+1n} 1 {tw2+te} 1 {tw2+te+0.2n} 0)
 Btx   st     0      V = v(envt) * 1.5887 * sin(2*pi*2.44e9*time)
 Rtx   st     TXIN   50
 
 *--- Step pacing in the tone windows ------------------------------------------
 * The solver's own step, 22 a period, read the gain 0.1 dB high. Three
 * capacitors on 1 V, rippled in three phases at six times the tone, hold an
-* even step instead: a 46th of a period from 3.5 ns into each RX window to the
-* end of its read, within 0.02 dB of a 150-step reference, and a 32nd in the
-* TX window. A tmax that fine would cost the waits.
-Vpace pace   0      PWL(0 0 {tw1+3.5n} 0 {tw1+3.7n} 1 {tw1+te} 1 {tw1+te+0.2n} 0 {tw2} 0 {tw2+0.2n} 0.33 {tw2+te} 0.33 {tw2+te+0.2n} 0 {tw3+3.5n} 0 {tw3+3.7n} 1)
+* even step instead: a 46th of a period from 2.5 ns into each RX window to the
+* end of its read, within 0.03 dB of a 150-step reference at every corner, and
+* a 32nd in the TX window. A tmax that fine would cost the waits.
+Vpace pace   0      PWL(0 0 {tw1+2.5n} 0 {tw1+2.7n} 1 {tw1+te} 1 {tw1+te+0.2n} 0 {tw2} 0 {tw2+0.2n} 0.33 {tw2+te} 0.33 {tw2+te+0.2n} 0 {tw3+2.5n} 0 {tw3+2.7n} 1)
 Bpa   pa     0      V = 1 + 0.1*v(pace)*cos(12*pi*2.44e9*time)
 Bpb   pb     0      V = 1 + 0.1*v(pace)*cos(12*pi*2.44e9*time - 2*pi/3)
 Bpc   pc     0      V = 1 + 0.1*v(pace)*cos(12*pi*2.44e9*time + 2*pi/3)
@@ -58,8 +58,10 @@ Cpc   pc     0      1p
 .include benches/mixer_load.sp
 Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
 
-* Trapezoidal: gear read the gain 0.12 dB low at these steps.
-.options method=trap klu
+* Trapezoidal: gear read the gain 0.12 dB low at these steps. A charge floor
+* of 0.1 pC lets the femtofarad parasitics of the extracted switch set no step
+* of their own through power-up and the mode changes.
+.options method=trap klu chgtol=1e-13
 
 .control
 set wr_singlescale
@@ -70,7 +72,7 @@ while run < 2
     reset
   end
   save v(lna_out) v(ant) v(p) v(s) v(xdut.xlna.g) i(vdd)
-  tran 0.1n 64.2133u 0 1u
+  tran 0.1n 64.2123u 0 2u
   let w = 2*pi*2.44e9
   let tread = 20/2.44e9
 
@@ -80,28 +82,28 @@ while run < 2
   * either end, a millivolt under the TX tone.
   let vc = v(lna_out)*cos(w*time)
   let vs = v(lna_out)*sin(w*time)
-  meas tran a1c integ vc from=30.005u to=30.0131967213u
-  meas tran a1s integ vs from=30.005u to=30.0131967213u
+  meas tran a1c integ vc from=30.004u to=30.0121967213u
+  meas tran a1s integ vs from=30.004u to=30.0121967213u
   let rx1 = 20*log10(2/tread*sqrt(a1c^2+a1s^2)/0.01)
-  meas tran ant1i integ v(ant) from=30.005u to=30.0131967213u
-  meas tran idd1i integ i(vdd) from=30.005u to=30.0131967213u
+  meas tran ant1i integ v(ant) from=30.004u to=30.0121967213u
+  meas tran idd1i integ i(vdd) from=30.004u to=30.0121967213u
   let ant1 = ant1i/tread
   let idd1 = idd1i/tread
 
   let txc = (v(p)-v(s))*cos(w*time)
   let txs = (v(p)-v(s))*sin(w*time)
-  meas tran a2c integ txc from=47.105u to=47.1131967213u
-  meas tran a2s integ txs from=47.105u to=47.1131967213u
+  meas tran a2c integ txc from=47.104u to=47.1121967213u
+  meas tran a2s integ txs from=47.104u to=47.1121967213u
   let atx = 2/tread*sqrt(a2c^2+a2s^2)
   let tx2 = 10*log10(6.3096e-3/(atx^2/100))
-  meas tran ant2i integ v(ant) from=47.105u to=47.1131967213u
+  meas tran ant2i integ v(ant) from=47.104u to=47.1121967213u
   let ant2 = ant2i/tread
-  meas tran anttr2 min v(ant) from=47.105u to=47.1131967213u
+  meas tran anttr2 min v(ant) from=47.104u to=47.1121967213u
 
-  meas tran a3c integ vc from=64.205u to=64.2131967213u
-  meas tran a3s integ vs from=64.205u to=64.2131967213u
+  meas tran a3c integ vc from=64.204u to=64.2121967213u
+  meas tran a3s integ vs from=64.204u to=64.2121967213u
   let rx3 = 20*log10(2/tread*sqrt(a3c^2+a3s^2)/0.01)
-  meas tran ant3i integ v(ant) from=64.205u to=64.2131967213u
+  meas tran ant3i integ v(ant) from=64.204u to=64.2121967213u
   let ant3 = ant3i/tread
 
   meas tran dip1 min v(ant) from=30.1u to=47.1u
