@@ -46,7 +46,7 @@ Rtx   st     TXIN   50
 * capacitors on 1 V, rippled in three phases at six times the tone, hold an
 * even step instead: a 46th of a period from 2.5 ns into each RX window to the
 * end of its read, within 0.03 dB of a 150-step reference at every corner, and
-* a 32nd in the TX window. A tmax that fine would cost the waits.
+* a 30th in the TX window. A tmax that fine would cost the waits.
 Vpace pace   0      PWL(0 0 {tw1+2.5n} 0 {tw1+2.7n} 1 {tw1+te} 1 {tw1+te+0.2n} 0 {tw2} 0 {tw2+0.2n} 0.33 {tw2+te} 0.33 {tw2+te+0.2n} 0 {tw3+2.5n} 0 {tw3+2.7n} 1)
 Bpa   pa     0      V = 1 + 0.1*v(pace)*cos(12*pi*2.44e9*time)
 Bpb   pb     0      V = 1 + 0.1*v(pace)*cos(12*pi*2.44e9*time - 2*pi/3)
@@ -58,9 +58,11 @@ Cpc   pc     0      1p
 .include benches/mixer_load.sp
 Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
 
-* Trapezoidal: gear read the gain 0.12 dB low at these steps. A charge floor
-* of 0.1 pC lets the femtofarad parasitics of the extracted switch set no step
-* of their own through power-up and the mode changes.
+* Trapezoidal: gear read the gain 0.02 to 0.25 dB low at comparable steps. A
+* charge floor of 0.1 pC, ten times the default, takes a third of the steps
+* out of power-up and the mode changes; TX loss, the trough, the dips and the
+* gate peak stay within 0.001 dB and 0.6 mV of a reltol 1e-5 reference at
+* ss_cold.
 .options method=trap klu chgtol=1e-13
 
 .control
