@@ -40,11 +40,15 @@ def test_amplitude_is_the_peak_not_twice_or_half(known):
 
 
 def test_insertion_loss_known_answer(known):
-    assert known["il_db"] == pytest.approx(1.000, abs=0.02)
+    assert known["il_db"] == pytest.approx(1.000, abs=0.005)
 
 
 def test_gain_known_answer_whatever_the_phase(known):
-    assert known["gain_db"] == pytest.approx(20.000, abs=0.02)
+    assert known["gain_db"] == pytest.approx(20.000, abs=0.01)
+
+
+def test_dc_level_over_whole_periods(known):
+    assert known["dc_a_v"] == pytest.approx(0.2, abs=1e-4)
 
 
 @pytest.fixture(scope="module")
