@@ -64,7 +64,8 @@ CI run named in the README.
      - TX loss read before the bias and detector nodes settle; CI time understated.
      - Serious
      - main waits five time constants of ANT's bias after each change and prints ANT's level in each window.
-     - main_rx and main_tx rows; CI's wall time in the README.
+     - main_rx and main_tx rows; CI's wall and CPU time in the README, each bench's CPU time a corner in
+       ``doc/ci_time.md``.
    * - F9
      - In TX the off RX series' gate follows ANT's swing and rectifies.
      - Check

@@ -41,64 +41,62 @@ The pictures are written by `layout/render.py` (`make layout-png`).
 ## Results
 
 The table below gives every row of the specification and the project's own rows, typical and worst of the five
-corners, from two runs of revision fd3e317, before the bias was redesigned for the tail of its trim
-population (failure 32 in `doc/failures.md`); the bias, trim and power rows of this revision are given below the
-table. The schematic columns come from `signoff sim signoff/switchguard.toml rx
-stab loop tx hbm leak ramp power main trim drv model --schematic --out build/schematic`, with every block as its
-schematic; the logic's rows were not part of that run. The extracted columns come from CI (`.ci/run` on a clean
-clone, `signoff run signoff/switchguard.toml`, SIGNOFF PASS), where the switch, trigger and detector, clamp and
-drivers are their extracted layouts and the LNA, bias, coils, pads and routed logic are netlists. The table is
-written by `tools/summary.py` from the two runs' `spec/values.csv`. The model's own figures, its records and the
-plots are in the datasheet, `doc/datasheet.md`.
+corners, from two runs of revision d14e0df, whose benches and circuits are this revision's. The schematic columns
+come from `signoff sim signoff/switchguard.toml rx stab loop tx hbm leak ramp power main trim drv model --schematic
+--out build/schematic`, with every block as its schematic; the logic's rows were not part of that run. The
+extracted columns come from CI (`.ci/run` on a clean clone, `signoff run signoff/switchguard.toml`, SIGNOFF PASS),
+where the switch, trigger and detector, clamp and drivers are their extracted layouts and the LNA, bias, coils,
+pads and routed logic are netlists. The table is written by `tools/summary.py` from the two runs'
+`spec/values.csv`. The model's own figures, its records and the plots are in the datasheet, `doc/datasheet.md`.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Schematic status | Extracted tt | Extracted worst | Extracted status |
 |---|---|---|---|---|---|---|---|---|
-| rx_gain | >= 10 | dB | 20.84 | 19.2 (ff_hot) | met | 20.88 | 19.26 (ff_hot) | met |
-| rx_nf | <= 5.5 | dB | 2.552 | 3.486 (ss_hot) | met | 2.665 | 3.638 (ss_hot) | met |
-| s11 | <= -10 (stretch) | dB | -17.62 | -14.23 (ff_hot) | met | -20.48 | -15.5 (ff_hot) | met |
+| rx_gain | >= 10 | dB | 20.89 | 19.2 (ff_hot) | met | 20.93 | 19.27 (ff_hot) | met |
+| rx_nf | <= 5.5 | dB | 2.541 | 3.469 (ss_hot) | met | 2.654 | 3.619 (ss_hot) | met |
+| s11 | <= -10 (stretch) | dB | -17.82 | -14.34 (ff_hot) | met | -21.08 | -15.77 (ff_hot) | met |
 | stability | >= 1 |  | 1.002 | 1.002 (ss_cold) | met | 1.002 | 1.002 (ss_cold) | met |
-| bias_loop | >= 45 | deg | 65.79 | 64.93 (ff_cold) | met | 65.79 | 64.93 (ff_cold) | met |
-| startup | >= 4.5 | mA | 5.691 | 5.673 (ff_cold) | met | 5.691 | 5.673 (ff_cold) | met |
-| tx_il | <= 1.5 | dB | 0.9102 | 1.112 (ss_hot) | met | 0.9135 | 1.153 (ss_hot) | met |
-| tx_isolation | >= 25 (stretch) | dB | 47.49 | 45.84 (ss_hot) | met | 45.65 | 44.06 (ss_hot) | met |
-| clamp_tone | <= 0.25 | V | 5.465e-06 | 0.00387 (ff_hot) | met | 5.769e-06 | 0.003879 (ff_hot) | met |
-| trigger_tone | >= 0 | V | 1.393 | 1.201 (ss_cold) | met | 1.396 | 1.205 (ss_cold) | met |
+| bias_loop | >= 45 | deg | 63.36 | 61.85 (ss_cold) | met | 63.36 | 61.85 (ss_cold) | met |
+| startup | >= 4.5 | mA | 6.372 | 6.35 (ff_cold) | met | 6.372 | 6.35 (ff_cold) | met |
+| tx_il | <= 1.5 | dB | 0.9079 | 1.11 (ss_hot) | met | 0.911 | 1.15 (ss_hot) | met |
+| tx_isolation | >= 25 (stretch) | dB | 47.49 | 45.84 (ss_hot) | met | 45.65 | 44.05 (ss_hot) | met |
+| clamp_tone | <= 0.25 | V | 5.466e-06 | 0.00387 (ff_hot) | met | 5.767e-06 | 0.003879 (ff_hot) | met |
+| trigger_tone | >= 0 | V | 1.393 | 1.2 (ss_cold) | met | 1.395 | 1.204 (ss_cold) | met |
 | hbm_ant | <= 6 | V | 4.458 | 5.032 (ss_hot) | met | 4.457 | 5.031 (ss_hot) | met |
 | hbm_drain | <= 6 | V | 4.458 | 5.032 (ss_hot) | met | 4.457 | 5.031 (ss_hot) | met |
-| hbm_gate | <= 3 | V | 1.15 | 1.152 (ss_cold) | met | 0.9705 | 0.9705 (tt) | met |
+| hbm_gate | <= 3 | V | 1.15 | 1.15 (ss_cold) | met | 0.97 | 0.97 (tt) | met |
 | leakage | <= 2 | uA | 0.09699 | 0.3462 (ff_cold temp=125 vddh=3.6) | met | 0.09708 | 0.3438 (ff_cold temp=125 vddh=3.6) | met |
-| clamp_ramp | <= 0.25 | V | 0.03538 | 0.04167 (ff_hot) | met | 0.04406 | 0.05006 (ff_hot) | met |
-| trim_error | <= 4 | % | 1.286 | 3.715 (ff_hot sample 13) | met | 1.286 | 3.715 (ff_hot sample 13) | met |
-| trim_before | printed (stretch) | % | 10.28 | 11.18 (ss_cold sample 4) | printed | 10.28 | 11.18 (ss_cold sample 4) | printed |
-| power_rx | <= 13 | mW | 7.005 | 7.005 (tt) | met | 7.005 | 7.005 (tt) | met |
-| main_rx_tt | >= 10 | dB | 20.82 | 20.82 (tt) | met | 20.84 | 20.84 (tt) | met |
-| main_rx | >= 10 | dB | 20.82 | 19.25 (ff_hot) | met | 20.84 | 19.31 (ff_hot) | met |
-| main_tx_tt | <= 1.5 | dB | 0.9061 | 0.9061 (tt) | met | 0.9116 | 0.9116 (tt) | met |
-| main_tx | <= 1.5 | dB | 0.9061 | 1.109 (ss_hot) | met | 0.9116 | 1.154 (ss_hot) | met |
-| model_nf | <= 0.5 | dB | 0.0012 | 0.0018 (ff_cold) | met | 0.0043 | 0.0071 (ff_hot) | met |
+| clamp_ramp | <= 0.25 | V | 0.03538 | 0.04167 (ff_hot) | met | 0.04407 | 0.05006 (ff_hot) | met |
+| trim_error | <= 4 | % | 1.333 | 1.934 (ss_cold sample 11) | met | 1.333 | 1.934 (ss_cold sample 11) | met |
+| trim_before | printed (stretch) | % | 11.41 | 11.68 (ss_hot sample 6) | printed | 11.41 | 11.68 (ss_hot sample 6) | printed |
+| power_rx | <= 13 | mW | 7.822 | 7.822 (tt) | met | 7.822 | 7.822 (tt) | met |
+| main_rx_tt | >= 10 | dB | 20.91 | 20.91 (tt) | met | 20.95 | 20.95 (tt) | met |
+| main_rx | >= 10 | dB | 20.91 | 19.23 (ff_hot) | met | 20.95 | 19.3 (ff_hot) | met |
+| main_tx_tt | <= 1.5 | dB | 0.9074 | 0.9074 (tt) | met | 0.9109 | 0.9109 (tt) | met |
+| main_tx | <= 1.5 | dB | 0.9074 | 1.109 (ss_hot) | met | 0.9109 | 1.15 (ss_hot) | met |
+| model_nf | <= 0.5 | dB | 0.0012 | 0.0018 (ff_cold) | met | 0.0044 | 0.0071 (ff_hot) | met |
 | logic_bench | <= 0 |  |  |  | not run | 0 | 0 (tt) | met |
 | logic_reset | <= 0 |  |  |  | not run | 0 | 0 (tt) | met |
 | flow_setup | >= 0 | ns |  |  | not run | 5.654 | 5.654 (tt) | met |
 | flow_hold | >= 0 | ns |  |  | not run | 0.2086 | 0.2086 (tt) | met |
 | flow_route | <= 0 |  |  |  | not run | 0 | 0 (tt) | met |
-| bbm_rx_to_tx | >= 0 | ns | 95.76 | 77.08 (ff_cold) | met | 74.34 | 59.45 (ff_cold) | met |
-| bbm_tx_to_rx | >= 0 | ns | 68.29 | 33.54 (ff_hot) | met | 68.19 | 39.14 (ff_hot) | met |
-| bbm_tx_pair_rx_to_tx | >= 0 | ns | 25.34 | 20.47 (ff_cold) | met | 22.9 | 18.47 (ff_cold) | met |
-| bbm_tx_pair_tx_to_rx | >= 0 | ns | 72.71 | 50.63 (ff_cold) | met | 77.18 | 54.65 (ff_cold) | met |
-| tx_settled_ant | <= 2 | mV/us | 0.1146 | 0.2663 (ss_hot) | met | 0.1419 | 0.6297 (ff_hot) | met |
-| tx_settled_bus | <= 2 | mV/us | 0.02509 | 0.04398 (ff_hot) | met | 0.01987 | 0.02647 (ff_hot) | met |
-| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1535 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |  | 0.1531 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
-| tx_ant_trough | >= 0 | V | 0.4795 | 0.3676 (ss_cold) | met | 0.4791 | 0.3687 (ss_cold) | met |
-| trim_dnl | <= 0.5 | LSB | 0.01 | 0.0162 (ff_cold) | met | 0.01 | 0.0162 (ff_cold) | met |
+| bbm_rx_to_tx | >= 0 | ns | 95.76 | 77.09 (ff_cold) | met | 74.36 | 59.47 (ff_cold) | met |
+| bbm_tx_to_rx | >= 0 | ns | 68.31 | 33.57 (ff_hot) | met | 68.24 | 39.17 (ff_hot) | met |
+| bbm_tx_pair_rx_to_tx | >= 0 | ns | 25.34 | 20.46 (ff_cold) | met | 22.91 | 18.48 (ff_cold) | met |
+| bbm_tx_pair_tx_to_rx | >= 0 | ns | 72.68 | 50.6 (ff_cold) | met | 77.17 | 54.61 (ff_cold) | met |
+| tx_settled_ant | <= 2 | mV/us | 0.08158 | 0.2039 (ss_cold) | met | 0.1795 | 0.6731 (ff_hot) | met |
+| tx_settled_bus | <= 2 | mV/us | 0.08699 | 0.338 (ff_hot) | met | 0.1646 | 0.2817 (ff_cold) | met |
+| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1525 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |  | 0.1527 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
+| tx_ant_trough | >= 0 | V | 0.4787 | 0.3672 (ss_cold) | met | 0.4786 | 0.3684 (ss_cold) | met |
+| trim_dnl | <= 0.5 | LSB | 0.0039 | 0.0047 (ff_cold) | met | 0.0039 | 0.0047 (ff_cold) | met |
 
-The bias of this revision (a 1:5 replica in six instances, M1 in two, production trim from two readings aimed
-0.4 % low) was run outside CI over 200 mismatch samples at ff_hot and at ff_cold (`make trim-population`, bias and
-LNA as schematics). The error after trim has a mean of 0.67 % and 0.72 %, an sd of 0.46 % and 0.51 %, and a worst of
-1.94 % (ff_hot, sample 153) and 1.83 % (ff_cold, sample 20), against 4 %; no sample is above 3.5 %, and the error
-before trim reaches 13.5 %. The model's record, set beside that population, is `doc/trim_record.md`. At tt the
-bias now draws 3 % more LNA current at the mid code: RX power is 7.82 mW (`signoff sim signoff/switchguard.toml
-power --corner tt`, schematic), and RX gain 20.93 dB and NF 2.654 dB with the drawn blocks extracted (`make sim
-BENCHES="rx tx"` on a fresh clone).
+The trim was also run outside CI over 200 mismatch samples at ff_hot and at ff_cold (`make trim-population`, bias
+and LNA as schematics). The error after trim has a mean of 0.67 % and 0.72 %, an sd of 0.46 % and 0.51 %, and a
+worst of 1.94 % (ff_hot, sample 153) and 1.83 % (ff_cold, sample 20), against 4 %; no sample is above 3.5 %, and the
+error before trim reaches 13.5 %. The model's record, set beside that population, is `doc/trim_record.md`.
+
+That CI run took 649 s of wall time and 64.9 CPU-minutes (user and system time of `time bash .ci/run`) on an
+8-core machine with nothing beside it. Each bench's CPU time a corner, and the budget that a new bench must keep,
+are in `doc/ci_time.md`.
 
 The planted faults are caught in CI: `clamp_rc_swapped` (the clamp detector's R and C in each other's place) fails
 LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the RX shunt's source strap) fails LVS in
@@ -107,7 +105,7 @@ LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the R
 
 ## Commands
 
-    make sim        # the layouts, then every bench once at tt, ending with one table of its figures
+    make sim        # the layouts, then every bench but the flow once at tt, with one table of its figures
     make test       # what CI runs (.ci/run): Python packages, tests, layouts, then signoff run on each configuration
     make layout     # every drawn block's GDS from its Magic script (build/layout/)
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
@@ -118,7 +116,8 @@ LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the R
     make model-band   # the model's NF and gain over 2.40 to 2.48 GHz at every corner (doc/model_band.md)
     make plots      # the datasheet's PNGs in doc/
 
-`make bench BENCH=tx CORNER=ss_hot` runs one bench at one corner while designing.
+`make bench BENCH=tx CORNER=ss_hot` runs one bench at one corner while designing, and `make cpu-time BENCH=tx
+CORNER=ss_hot` prints its CPU time.
 
 ## What it needs
 
@@ -147,4 +146,4 @@ LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the R
 | `signoff/` | `switchguard.toml` (whole front end), one configuration a drawn block, the five corners, the locked specification (an equal copy) and `pending` |
 | `crossings/` | configurations for `make crossings` |
 | `tests/` | tests of the project's own measurement code, the model and the trim script; `cases/` inputs they write, `fixtures/` lines taken from the kit; `faults/` planted faults |
-| `doc/` | `datasheet.md`, `design.md` (the reasons behind the sizes), `design_review.rst` (review findings and their runs), `crossings.md`, `failures.md`, the model's records `model_band.md` and `trim_record.md`, and the PNGs |
+| `doc/` | `datasheet.md`, `design.md` (the reasons behind the sizes), `design_review.rst` (review findings and their runs), `crossings.md`, `failures.md`, `ci_time.md` (each bench's CPU time and budget), the model's records `model_band.md` and `trim_record.md`, and the PNGs |

@@ -69,95 +69,96 @@ with where it fell. They are written by `tools/summary.py` from the runs named a
 
 ### 4.1 Extracted core
 
-The figures below come from CI on a clean clone (`.ci/run`, which runs `signoff run signoff/switchguard.toml`),
-with the switch, trigger and detector, clamp and drivers extracted from their layouts and the LNA, bias, coils,
-pads and routed logic as netlists. This is the source that sign-off judges.
+The figures below come from CI on a clean clone of revision d14e0df, whose benches and circuits are this
+revision's (`.ci/run`, which runs `signoff run signoff/switchguard.toml`, "the CI run" below). The switch, trigger
+and detector, clamp and drivers are extracted from their layouts, and the LNA, bias, coils, pads and routed logic
+are netlists. This is the source that sign-off judges.
 
 | Row | Limit | Unit | Extracted tt | Extracted worst | Extracted status |
 |---|---|---|---|---|---|
-| rx_gain | >= 10 | dB | 20.88 | 19.26 (ff_hot) | met |
-| rx_nf | <= 5.5 | dB | 2.665 | 3.638 (ss_hot) | met |
-| s11 | <= -10 (stretch) | dB | -20.48 | -15.5 (ff_hot) | met |
+| rx_gain | >= 10 | dB | 20.93 | 19.27 (ff_hot) | met |
+| rx_nf | <= 5.5 | dB | 2.654 | 3.619 (ss_hot) | met |
+| s11 | <= -10 (stretch) | dB | -21.08 | -15.77 (ff_hot) | met |
 | stability | >= 1 |  | 1.002 | 1.002 (ss_cold) | met |
-| bias_loop | >= 45 | deg | 65.79 | 64.93 (ff_cold) | met |
-| startup | >= 4.5 | mA | 5.691 | 5.673 (ff_cold) | met |
-| tx_il | <= 1.5 | dB | 0.9135 | 1.153 (ss_hot) | met |
-| tx_isolation | >= 25 (stretch) | dB | 45.65 | 44.06 (ss_hot) | met |
-| clamp_tone | <= 0.25 | V | 5.769e-06 | 0.003879 (ff_hot) | met |
-| trigger_tone | >= 0 | V | 1.396 | 1.205 (ss_cold) | met |
+| bias_loop | >= 45 | deg | 63.36 | 61.85 (ss_cold) | met |
+| startup | >= 4.5 | mA | 6.372 | 6.35 (ff_cold) | met |
+| tx_il | <= 1.5 | dB | 0.911 | 1.15 (ss_hot) | met |
+| tx_isolation | >= 25 (stretch) | dB | 45.65 | 44.05 (ss_hot) | met |
+| clamp_tone | <= 0.25 | V | 5.767e-06 | 0.003879 (ff_hot) | met |
+| trigger_tone | >= 0 | V | 1.395 | 1.204 (ss_cold) | met |
 | hbm_ant | <= 6 | V | 4.457 | 5.031 (ss_hot) | met |
 | hbm_drain | <= 6 | V | 4.457 | 5.031 (ss_hot) | met |
-| hbm_gate | <= 3 | V | 0.9705 | 0.9705 (tt) | met |
+| hbm_gate | <= 3 | V | 0.97 | 0.97 (tt) | met |
 | leakage | <= 2 | uA | 0.09708 | 0.3438 (ff_cold temp=125 vddh=3.6) | met |
-| clamp_ramp | <= 0.25 | V | 0.04406 | 0.05006 (ff_hot) | met |
-| trim_error | <= 4 | % | 1.286 | 3.715 (ff_hot sample 13) | met |
-| trim_before | printed (stretch) | % | 10.28 | 11.18 (ss_cold sample 4) | printed |
-| power_rx | <= 13 | mW | 7.005 | 7.005 (tt) | met |
-| main_rx_tt | >= 10 | dB | 20.84 | 20.84 (tt) | met |
-| main_rx | >= 10 | dB | 20.84 | 19.31 (ff_hot) | met |
-| main_tx_tt | <= 1.5 | dB | 0.9116 | 0.9116 (tt) | met |
-| main_tx | <= 1.5 | dB | 0.9116 | 1.154 (ss_hot) | met |
-| model_nf | <= 0.5 | dB | 0.0043 | 0.0071 (ff_hot) | met |
+| clamp_ramp | <= 0.25 | V | 0.04407 | 0.05006 (ff_hot) | met |
+| trim_error | <= 4 | % | 1.333 | 1.934 (ss_cold sample 11) | met |
+| trim_before | printed (stretch) | % | 11.41 | 11.68 (ss_hot sample 6) | printed |
+| power_rx | <= 13 | mW | 7.822 | 7.822 (tt) | met |
+| main_rx_tt | >= 10 | dB | 20.95 | 20.95 (tt) | met |
+| main_rx | >= 10 | dB | 20.95 | 19.3 (ff_hot) | met |
+| main_tx_tt | <= 1.5 | dB | 0.9109 | 0.9109 (tt) | met |
+| main_tx | <= 1.5 | dB | 0.9109 | 1.15 (ss_hot) | met |
+| model_nf | <= 0.5 | dB | 0.0044 | 0.0071 (ff_hot) | met |
 | logic_bench | <= 0 |  | 0 | 0 (tt) | met |
 | logic_reset | <= 0 |  | 0 | 0 (tt) | met |
 | flow_setup | >= 0 | ns | 5.654 | 5.654 (tt) | met |
 | flow_hold | >= 0 | ns | 0.2086 | 0.2086 (tt) | met |
 | flow_route | <= 0 |  | 0 | 0 (tt) | met |
-| bbm_rx_to_tx | >= 0 | ns | 74.34 | 59.45 (ff_cold) | met |
-| bbm_tx_to_rx | >= 0 | ns | 68.19 | 39.14 (ff_hot) | met |
-| bbm_tx_pair_rx_to_tx | >= 0 | ns | 22.9 | 18.47 (ff_cold) | met |
-| bbm_tx_pair_tx_to_rx | >= 0 | ns | 77.18 | 54.65 (ff_cold) | met |
-| tx_settled_ant | <= 2 | mV/us | 0.1419 | 0.6297 (ff_hot) | met |
-| tx_settled_bus | <= 2 | mV/us | 0.01987 | 0.02647 (ff_hot) | met |
-| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1531 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
-| tx_ant_trough | >= 0 | V | 0.4791 | 0.3687 (ss_cold) | met |
-| trim_dnl | <= 0.5 | LSB | 0.01 | 0.0162 (ff_cold) | met |
+| bbm_rx_to_tx | >= 0 | ns | 74.36 | 59.47 (ff_cold) | met |
+| bbm_tx_to_rx | >= 0 | ns | 68.24 | 39.17 (ff_hot) | met |
+| bbm_tx_pair_rx_to_tx | >= 0 | ns | 22.91 | 18.48 (ff_cold) | met |
+| bbm_tx_pair_tx_to_rx | >= 0 | ns | 77.17 | 54.61 (ff_cold) | met |
+| tx_settled_ant | <= 2 | mV/us | 0.1795 | 0.6731 (ff_hot) | met |
+| tx_settled_bus | <= 2 | mV/us | 0.1646 | 0.2817 (ff_cold) | met |
+| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1527 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
+| tx_ant_trough | >= 0 | V | 0.4786 | 0.3684 (ss_cold) | met |
+| trim_dnl | <= 0.5 | LSB | 0.0039 | 0.0047 (ff_cold) | met |
 
 ### 4.2 Schematic
 
 The figures below come from `signoff sim signoff/switchguard.toml rx stab loop tx hbm leak ramp power main trim drv
-model --schematic --out build/schematic`, with every block as its schematic. The logic's rows do not depend on the
+model --schematic --out build/schematic` on revision d14e0df, with every block as its schematic. The logic's rows do not depend on the
 analog netlist and were not part of this run; they are in table 4.1.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Schematic status |
 |---|---|---|---|---|---|
-| rx_gain | >= 10 | dB | 20.84 | 19.2 (ff_hot) | met |
-| rx_nf | <= 5.5 | dB | 2.552 | 3.486 (ss_hot) | met |
-| s11 | <= -10 (stretch) | dB | -17.62 | -14.23 (ff_hot) | met |
+| rx_gain | >= 10 | dB | 20.89 | 19.2 (ff_hot) | met |
+| rx_nf | <= 5.5 | dB | 2.541 | 3.469 (ss_hot) | met |
+| s11 | <= -10 (stretch) | dB | -17.82 | -14.34 (ff_hot) | met |
 | stability | >= 1 |  | 1.002 | 1.002 (ss_cold) | met |
-| bias_loop | >= 45 | deg | 65.79 | 64.93 (ff_cold) | met |
-| startup | >= 4.5 | mA | 5.691 | 5.673 (ff_cold) | met |
-| tx_il | <= 1.5 | dB | 0.9102 | 1.112 (ss_hot) | met |
+| bias_loop | >= 45 | deg | 63.36 | 61.85 (ss_cold) | met |
+| startup | >= 4.5 | mA | 6.372 | 6.35 (ff_cold) | met |
+| tx_il | <= 1.5 | dB | 0.9079 | 1.11 (ss_hot) | met |
 | tx_isolation | >= 25 (stretch) | dB | 47.49 | 45.84 (ss_hot) | met |
-| clamp_tone | <= 0.25 | V | 5.465e-06 | 0.00387 (ff_hot) | met |
-| trigger_tone | >= 0 | V | 1.393 | 1.201 (ss_cold) | met |
+| clamp_tone | <= 0.25 | V | 5.466e-06 | 0.00387 (ff_hot) | met |
+| trigger_tone | >= 0 | V | 1.393 | 1.2 (ss_cold) | met |
 | hbm_ant | <= 6 | V | 4.458 | 5.032 (ss_hot) | met |
 | hbm_drain | <= 6 | V | 4.458 | 5.032 (ss_hot) | met |
-| hbm_gate | <= 3 | V | 1.15 | 1.152 (ss_cold) | met |
+| hbm_gate | <= 3 | V | 1.15 | 1.15 (ss_cold) | met |
 | leakage | <= 2 | uA | 0.09699 | 0.3462 (ff_cold temp=125 vddh=3.6) | met |
 | clamp_ramp | <= 0.25 | V | 0.03538 | 0.04167 (ff_hot) | met |
-| trim_error | <= 4 | % | 1.286 | 3.715 (ff_hot sample 13) | met |
-| trim_before | printed (stretch) | % | 10.28 | 11.18 (ss_cold sample 4) | printed |
-| power_rx | <= 13 | mW | 7.005 | 7.005 (tt) | met |
-| main_rx_tt | >= 10 | dB | 20.82 | 20.82 (tt) | met |
-| main_rx | >= 10 | dB | 20.82 | 19.25 (ff_hot) | met |
-| main_tx_tt | <= 1.5 | dB | 0.9061 | 0.9061 (tt) | met |
-| main_tx | <= 1.5 | dB | 0.9061 | 1.109 (ss_hot) | met |
+| trim_error | <= 4 | % | 1.333 | 1.934 (ss_cold sample 11) | met |
+| trim_before | printed (stretch) | % | 11.41 | 11.68 (ss_hot sample 6) | printed |
+| power_rx | <= 13 | mW | 7.822 | 7.822 (tt) | met |
+| main_rx_tt | >= 10 | dB | 20.91 | 20.91 (tt) | met |
+| main_rx | >= 10 | dB | 20.91 | 19.23 (ff_hot) | met |
+| main_tx_tt | <= 1.5 | dB | 0.9074 | 0.9074 (tt) | met |
+| main_tx | <= 1.5 | dB | 0.9074 | 1.109 (ss_hot) | met |
 | model_nf | <= 0.5 | dB | 0.0012 | 0.0018 (ff_cold) | met |
 | logic_bench | <= 0 |  |  |  | not run |
 | logic_reset | <= 0 |  |  |  | not run |
 | flow_setup | >= 0 | ns |  |  | not run |
 | flow_hold | >= 0 | ns |  |  | not run |
 | flow_route | <= 0 |  |  |  | not run |
-| bbm_rx_to_tx | >= 0 | ns | 95.76 | 77.08 (ff_cold) | met |
-| bbm_tx_to_rx | >= 0 | ns | 68.29 | 33.54 (ff_hot) | met |
-| bbm_tx_pair_rx_to_tx | >= 0 | ns | 25.34 | 20.47 (ff_cold) | met |
-| bbm_tx_pair_tx_to_rx | >= 0 | ns | 72.71 | 50.63 (ff_cold) | met |
-| tx_settled_ant | <= 2 | mV/us | 0.1146 | 0.2663 (ss_hot) | met |
-| tx_settled_bus | <= 2 | mV/us | 0.02509 | 0.04398 (ff_hot) | met |
-| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1535 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
-| tx_ant_trough | >= 0 | V | 0.4795 | 0.3676 (ss_cold) | met |
-| trim_dnl | <= 0.5 | LSB | 0.01 | 0.0162 (ff_cold) | met |
+| bbm_rx_to_tx | >= 0 | ns | 95.76 | 77.09 (ff_cold) | met |
+| bbm_tx_to_rx | >= 0 | ns | 68.31 | 33.57 (ff_hot) | met |
+| bbm_tx_pair_rx_to_tx | >= 0 | ns | 25.34 | 20.46 (ff_cold) | met |
+| bbm_tx_pair_tx_to_rx | >= 0 | ns | 72.68 | 50.6 (ff_cold) | met |
+| tx_settled_ant | <= 2 | mV/us | 0.08158 | 0.2039 (ss_cold) | met |
+| tx_settled_bus | <= 2 | mV/us | 0.08699 | 0.338 (ff_hot) | met |
+| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1525 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
+| tx_ant_trough | >= 0 | V | 0.4787 | 0.3672 (ss_cold) | met |
+| trim_dnl | <= 0.5 | LSB | 0.0039 | 0.0047 (ff_cold) | met |
 
 ### 4.3 Model
 
@@ -167,10 +168,10 @@ mismatch from the kit's mismatch parameters.
 
 | Row | Model figure | Limit | Unit | tt | Worst | Status |
 |---|---|---|---|---|---|---|
-| rx_gain | model's gain | >= 10 | dB | 20.87 | 19.25 (ff_hot) | met |
-| rx_nf | model's noise figure | <= 5.5 | dB | 2.67 | 3.64 (ss_hot) | met |
-| model_nf | model against transistors | <= 0.5 | dB | 0.0043 | 0.0071 (ff_hot) | met |
-| trim_error | model's 99.7th percentile of 2000 draws | <= 4 | % | 1.237 | 3.33 (ff_hot) | met |
+| rx_gain | model's gain | >= 10 | dB | 20.93 | 19.26 (ff_hot) | met |
+| rx_nf | model's noise figure | <= 5.5 | dB | 2.658 | 3.622 (ss_hot) | met |
+| model_nf | model against transistors | <= 0.5 | dB | 0.0044 | 0.0071 (ff_hot) | met |
+| trim_error | model's 99.7th percentile of 2000 draws | <= 4 | % | 1.43 | 1.915 (ss_cold) | met |
 
 ## 5. RX path
 
@@ -183,13 +184,13 @@ plots in this datasheet are written by `tools/plots.py` (`make plots`), each nam
 
 ![S11 over frequency](plot_s11.png)
 
-At 2.44 GHz the extracted core gives 20.9 dB of gain and 2.67 dB of noise figure at tt, and 19.3 dB (ff_hot) and
-3.64 dB (ss_hot) at the worst corners (table 4.1). S11 stays below -15.5 dB over the band at every corner. The
+At 2.44 GHz the extracted core gives 20.9 dB of gain and 2.65 dB of noise figure at tt, and 19.3 dB (ff_hot) and
+3.62 dB (ss_hot) at the worst corners (table 4.1). S11 stays below -15.8 dB over the band at every corner. The
 two-port's stability factor mu is at least 1.002 from 0.01 to 100 GHz, where it tends to 1 at both ends because the
-two-port is nearly lossless there, and the bias block's replica loop has at least 64.9 degrees of phase margin at
+two-port is nearly lossless there, and the bias block's replica loop has at least 61.9 degrees of phase margin at
 codes 0 and 15. The model agrees with the transistors within 0.008 dB on noise figure and 0.01 dB on gain at every
 corner. At tt it gives the ANT-side network (pad, trigger, antenna coil, off TX branch) a noise figure of 0.46 dB
-and the RX switch 0.38 dB, ahead of the LNA's 1.84 dB at the switch's output impedance (model bench, CI run).
+and the RX switch 0.38 dB, ahead of the LNA's 1.83 dB at the switch's output impedance (model bench, CI run).
 
 ## 6. TX path
 
@@ -221,15 +222,12 @@ The table gives the zap's peaks from the CI run (extracted core, schematic LNA).
 | LNA gate | 3 V | 0.97 V | 0.97 V (tt) |
 | ANT at 1.1 kV (0.737 A into a short, the JS-001 upper bound) | 6 V | | 5.31 V (ss_hot) |
 
-The 1.1 kV figure comes from `signoff sim signoff/switchguard.toml hbm --corner ss_hot --at vzap=1100`, extracted
-core. A zap into VDDH, with the clamp alone on 200 pF of rail, peaks at 3.79 V (ss_hot, `signoff run
-signoff/clamp.toml` in CI). In operation the clamp and trigger leak at most 0.35 uA at 125 C and 3.6 V, and a 10 us
+The 1.1 kV figure comes from `signoff sim signoff/switchguard.toml hbm --corner ss_hot --at vzap=1100` on
+revision d14e0df, extracted core. A zap into VDDH, with the clamp alone on 200 pF of rail, peaks at 3.79 V
+(ss_hot, `signoff run signoff/clamp.toml` in CI). In operation the clamp and trigger leak at most 0.34 uA at 125 C and 3.6 V, and a 10 us
 VDDH ramp lifts the clamp's gate by at most 50.1 mV (CI run). The trigger block's own stretch row, the lower RX gate
 at least 3 V 5 ns into the zap, is missed at ff_cold with 2.89 V (`signoff run signoff/esd_trig.toml` in CI); the
 whole front end's zap rows are met there, and the item is listed in `signoff/pending`.
-
-The summary tables above are from the runs of revision fd3e317, before the bias was redesigned for the tail of its
-trim population (failure 32); the bias and trim figures of this revision are in this section.
 
 ## 8. Bias and trim
 
@@ -266,10 +264,10 @@ The table gives the LNA current's error in the CI run (bias and LNA as schematic
 
 | Figure | Limit | tt | Worst |
 |---|---|---|---|
-| Error after production trim | 4 % | 1.29 % | 3.72 % (ff_hot, sample 13) |
-| Error with the best of all 16 codes, for comparison | | 1.16 % | 3.37 % (ff_hot, sample 18) |
-| Error before trim (mid code) | printed | 10.28 % | 11.18 % (ss_cold, sample 4) |
-| DAC differential non-linearity, nominal | 0.5 LSB | 0.010 LSB | 0.016 LSB (ff_cold) |
+| Error after production trim | 4 % | 1.33 % | 1.93 % (ss_cold, sample 11) |
+| Error with the best of all 16 codes, for comparison | | 1.33 % | 1.93 % (ss_cold, sample 11) |
+| Error before trim (mid code) | printed | 11.41 % | 11.68 % (ss_hot, sample 6) |
+| DAC differential non-linearity, nominal | 0.5 LSB | 0.004 LSB | 0.005 LSB (ff_cold) |
 
 CI's 20 samples a corner cannot show the tail of the population, so the trim bench was also run over 200 samples
 at ff_hot and at ff_cold (`make trim-population`, bias and LNA as schematics), the corners with the widest spread

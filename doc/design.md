@@ -185,5 +185,11 @@ sits on the VSS side, where it also lifts RXN and the LNA gate in a zap.
 Gain is 20 log10 of LNA_OUT over the incident wave at ANT, half the port EMF. Noise figure is from `.noise`, with the
 port resistor as the only source at 290 K (an instance temp of -10.15 gives 290 K in ngspice 45 at any circuit
 temperature). TX loss is 8 dBm available at TXIN over the power in the antenna port. The tx bench reads its figures
-with ANT's DC level settled under the tone: the rectified current is found from ANT's drift and preset as a current
-during the operating point, and the bench fails its own rows if ANT or ESDBUS still drifts by more than 2 mV/us.
+with ANT's DC level settled under the tone. A run settles for 20 periods and reads the next 20 at 1/32-period
+trapezoidal steps. The rectified current is the net DC current into ANT's node over that read (through the board's
+and the TX block's ports, and the node's own slope), and it is preset as a current during the operating point of a
+second run where the drift is 1 mV/us or more. The bench fails its own rows if ANT or ESDBUS still drifts by more
+than 2 mV/us where it reads. Peaks and troughs under a tone come from the mean period's first ten harmonics, since
+32 samples a period miss an extreme by up to 4 mV. The main bench reads each tone over exactly 20 periods from 4 ns
+into its window, at an even trapezoidal step (46 a period in RX, 30 in TX). The CPU time of each bench is in
+`doc/ci_time.md`.

@@ -356,3 +356,40 @@ Magic script.
 - Cause: the drawn blocks' GDS is built, never committed, and `make sim` did not build it.
 - Fix: `make sim` and `make bench` build the layouts first.
 - Run: `make sim` in a fresh clone.
+
+## 36. CI outgrew a 2-core machine
+- What: `.ci/run` on a clean clone took 3587 s and 253 CPU-minutes, beyond what a 2-core machine finishes within
+  CI's two hours.
+- Cause: three benches took far more time points than their reads need. tx ran up to three 148 ns transients at
+  1/64-period steps (8 to 10 CPU-minutes a run), main let the step control refine its three 24 ns tone windows to
+  about 2700 points each, twice a corner, and drv held a 2 ns step cap over 30 us (15 000 points, of which about
+  400 were set by the circuit).
+- Fix: tx settles for 20 periods and reads the next 20 at 1/32-period trapezoidal steps, one run a preset. main
+  paces an even trapezoidal step inside its windows only and reads from 4 ns. drv caps the step at 20 ns. Each
+  bench's figures against the old deck's and its CPU time are in `doc/ci_time.md`.
+- Run: tx, main and drv old against new at the five corners; CI on a clean clone.
+
+## 37. Two benches read their tone windows a step too long
+- What: one-period means of ANT in the tx bench differed by up to 1.3 mV from the mean of the period's samples, and
+  main's 20-period reads ran 20.008 periods, which leaked LNA_OUT's DC level into the gain by +0.07 to +0.08 dB.
+- Cause: `meas` ends a window on the first step after its `to=`, and a bound printed with `$&` keeps six digits,
+  3 ps short of a bound at 30 us. `meas avg` also drops the part steps at either end.
+- Fix: tx takes its windows by sample index over a uniform grid, and prints nothing if a step was cut inside the
+  read. main writes its bounds out in full and takes DC levels as integrals over the read.
+- Run: tx and main at the five corners against references at 128 and about 150 steps a period; the tone-read
+  tests (`tests/cases/tone_measure.sp`, `tests/cases/tx_read.sp`).
+
+## 38. Gear read main's gain up to 0.25 dB low
+- What: main's RX gain after each change read 0.02 to 0.25 dB under a trapezoidal reference at about 150 steps a
+  period, most at ss_cold and ss_hot; with the long read of failure 37 the two errors partly cancelled at tt.
+- Cause: Gear's damping at the 20 to 30 steps a period that its own step control chose in the tone windows.
+- Fix: trapezoidal integration in main and tx, with an even step in each read (46 a period in RX, within 0.03 dB
+  of the reference at every corner).
+- Run: main at the five corners against the reference (doc/ci_time.md, section 4).
+
+## 39. The drv bench read the VDDH current's spike at power-up 1.7 % low
+- What: at ss_cold the peak VDDH current at power-up read 235.0 uA, where a run at trtol 0.1 reads 239.1 uA.
+- Cause: the peak is a spike about 0.1 ns wide at the VDD-present detector's flip, coarsely sampled at the default
+  truncation tolerance.
+- Fix: trtol 1 beside the 20 ns step cap of failure 36: 238.3 uA.
+- Run: drv at tt and ss_cold with trtol 0.1 and with a 2 ns cap.
