@@ -54,7 +54,7 @@ bench: layout
 
 # user and system time of the command, about 14 s of block extraction included
 cpu-time: layout
-	@mkdir -p build/cpu && rm -rf build/cpu/$(BENCH)_$(CORNER)
+	@mkdir -p build/cpu
 	@bash -c 'TIMEFORMAT="$(BENCH) $(CORNER): %U s user, %S s sys, %R s wall"; \
 	  time signoff sim signoff/switchguard.toml $(BENCH) --corner $(CORNER) --out build/cpu/$(BENCH)_$(CORNER) \
 	  > build/cpu/$(BENCH)_$(CORNER).log 2>&1' || { tail -5 build/cpu/$(BENCH)_$(CORNER).log; exit 1; }

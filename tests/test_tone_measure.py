@@ -28,11 +28,15 @@ def figures(text):
     return found
 
 
-@pytest.fixture(scope="module")
-def known(tmp_path_factory):
-    code, text = run_deck(CASE, tmp_path_factory.mktemp("tone"))
+def known_figures(path, folder):
+    code, text = run_deck(path, folder)
     assert code == 0, text[-2000:]
     return figures(text)
+
+
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    return known_figures(CASE, tmp_path_factory.mktemp("tone"))
 
 
 def test_amplitude_is_the_peak_not_twice_or_half(known):
@@ -53,9 +57,7 @@ def test_dc_level_over_whole_periods(known):
 
 @pytest.fixture(scope="module")
 def tx_known(tmp_path_factory):
-    code, text = run_deck(TX_CASE, tmp_path_factory.mktemp("tx"))
-    assert code == 0, text[-2000:]
-    return figures(text)
+    return known_figures(TX_CASE, tmp_path_factory.mktemp("tx"))
 
 
 def test_tx_read_is_twenty_whole_periods_less_one_step(tx_known):

@@ -20,7 +20,8 @@ The CPU time of one bench at one corner is measured by
 
     make cpu-time BENCH=tx CORNER=ss_hot
 
-which prints the user and system time of `signoff sim signoff/switchguard.toml BENCH --corner CORNER`. That time
+which prints the user and system time of `signoff sim signoff/switchguard.toml BENCH --corner CORNER`, with the
+drawn blocks extracted as in CI. That time
 includes every run that `signoff sim` makes at that corner and, for a bench that uses the drawn blocks, about 14 s
 of their extraction ahead of the runs.
 `signoff sim` runs each row's `at` conditions at every corner named on its command line, so the tx figures below
@@ -62,8 +63,8 @@ extraction in it.
 ## 4. Figures, old deck against new
 
 The table below gives, for every row that the three changed benches feed, the row's figure (the worst over the
-runs of that place) from the old decks and from the new ones at the five corners. It is written by
-`tools/summary.py --compare` from the `spec/values.csv` of the runs of section 3.
+runs of that place) from the old decks and from the new ones at the five corners, with the drawn blocks
+extracted. It is written by `tools/summary.py --compare` from the `spec/values.csv` of the runs of section 3.
 
 | Row | Unit | Where | Old | New | Change |
 |---|---|---|---|---|---|
