@@ -95,7 +95,7 @@ def test_script_fails_without_its_inputs(tmp_path):
     # no header or netlist: the bench must exit non-zero, not print figures
     env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "none.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_DIR=str(tmp_path),
-               SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_SEED="1")
+               SIGNOFF_TEMP="27", SIGNOFF_VDD="1.2", SIGNOFF_VDDH="3.3", SIGNOFF_SEED="1")
     p = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "trim.py")], env=env,
                        capture_output=True, text=True)
     assert p.returncode != 0
@@ -125,7 +125,7 @@ def test_production_code_is_the_nearest_through_the_script():
     aim = trim.law.aimed_target()
     mid = aim / (1 + 5.6 * s)
     part = {c: mid * (1 + 1.05 * s * (c - 8)) for c in range(16)}
-    assert trim.production_code(part) == (13, 14)
+    assert trim.production_code(part.__getitem__) == (13, 14)
     assert trim.pick_code(part, aim) == 13
 
 
