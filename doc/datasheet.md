@@ -59,6 +59,7 @@ worst combinations.
 | VDDH | 3.0 to 3.6 V |
 | Temperature | -40 to 125 C |
 | IREF | 50 uA within +-5 %, flat in temperature |
+| VDDH rise from 0 V | 10 us or slower; a faster ramp can turn the VDDH clamp on |
 | Corners | tt (27 C, 1.2 V, 3.3 V); ss_cold and ss_hot (-40 and 125 C, 1.08 V, 3.0 V, worst-case passives); ff_cold and ff_hot (-40 and 125 C, 1.32 V, 3.6 V, best-case passives) |
 
 ## 4. Performance summary
@@ -225,7 +226,7 @@ The table gives the zap's peaks from the CI run (extracted core, schematic LNA).
 The 1.1 kV figure comes from `signoff sim signoff/switchguard.toml hbm --corner ss_hot --at vzap=1100` on
 revision d14e0df, extracted core. A zap into VDDH, with the clamp alone on 200 pF of rail, peaks at 3.79 V
 (ss_hot, `signoff run signoff/clamp.toml` in CI). In operation the clamp and trigger leak at most 0.34 uA at 125 C and 3.6 V, and a 10 us
-VDDH ramp lifts the clamp's gate by at most 50.1 mV (CI run). The trigger block's own stretch row, the lower RX gate
+VDDH ramp, the fastest allowed, lifts the clamp's gate by at most 50.1 mV (CI run). The trigger block's own stretch row, the lower RX gate
 at least 3 V 5 ns into the zap, is missed at ff_cold with 2.89 V (`signoff run signoff/esd_trig.toml` in CI); the
 whole front end's zap rows are met there, and the item is listed in `signoff/pending`.
 
