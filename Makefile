@@ -7,7 +7,7 @@
 # make crossings  each block's shortest bench at the crossings (outside CI)
 # make logic      the mode logic's bench and power-up test in Icarus
 # make flow       the mode logic through the stock flow; rewrites ip/swctl.sp
-# make trim-population  200 transistor samples of the trim at ff_hot and ff_cold (minutes)
+# make trim-population  200 transistor samples of the trim at ss_cold and ff_hot, at both ends of IREF (hours)
 # make trim-record  the trim model fitted to transistor samples, beside the population
 # make model-band  the model's NF and gain over 2.40 to 2.48 GHz at every corner
 # make plots      the datasheet's PNGs in doc/, five corners (minutes)
@@ -30,7 +30,8 @@ PYTHON  ?= python3
 JOBS    ?= 2
 TRIM_FIT        ?= build/trim_record
 TRIM_POPULATION ?= build/trim_population
-TRIM_REFERENCE  ?= build/trim_reference
+TRIM_CORNERS    := ss_cold,ff_hot
+TRIM_REFERENCES := 47.5,52.5
 
 .PHONY: sim test deps unit signoff bench cpu-time layout layout-png crossings logic flow trim-population trim-record model-band plots clean
 
@@ -90,17 +91,16 @@ flow:
 # signoff sim exits non-zero on a missed row, and a part past the limit is what the
 # population is for: go on, and let trim_record.py refuse a sample without its figures
 trim-population: layout
-	signoff sim signoff/switchguard.toml trim --corner ff_hot,ff_cold --samples 200 -j $(JOBS) --out $(TRIM_POPULATION) \
-	  || echo "trim-population: a row is missed above; the samples stand for make trim-record"
-	signoff sim signoff/switchguard.toml trim --corner ff_hot --samples 23 --at iref_ua=51.8,52.0 -j $(JOBS) \
-	  --out $(TRIM_REFERENCE) || echo "trim-population: a row is missed above; the samples stand for make trim-record"
+	signoff sim signoff/switchguard.toml trim --corner $(TRIM_CORNERS) --samples 200 --at iref_ua=$(TRIM_REFERENCES) \
+	  -j $(JOBS) --out $(TRIM_POPULATION) || echo "trim-population: a row is missed above; the samples stand for make trim-record"
 
-# a draw of its own (--seed 2) for the fit, so that the population checks the model
+# a draw of its own (--seed 2) for the fit, so that the population checks the model;
+# TRIM_FULL=1 has every sample read all sixteen codes, which the fit needs
 trim-record: layout
 	@test -d $(TRIM_POPULATION)/spec/trim || { echo "trim-record: no $(TRIM_POPULATION); run make trim-population first"; exit 1; }
-	signoff sim signoff/switchguard.toml trim --corner $(ALL_CORNERS) --samples 50 --seed 2 -j $(JOBS) --out $(TRIM_FIT) \
-	  || echo "trim-record: a row is missed above; the samples stand for the fit"
-	$(PYTHON) model/trim_record.py $(TRIM_FIT)/spec $(TRIM_POPULATION)/spec $(TRIM_REFERENCE)/spec doc/trim_record.md
+	TRIM_FULL=1 signoff sim signoff/switchguard.toml trim --corner $(ALL_CORNERS) --samples 50 --seed 2 -j $(JOBS) \
+	  --out $(TRIM_FIT) || echo "trim-record: a row is missed above; the samples stand for the fit"
+	$(PYTHON) model/trim_record.py $(TRIM_FIT)/spec $(TRIM_POPULATION)/spec doc/trim_record.md
 
 model-band: layout
 	MODEL_BAND=1 signoff sim signoff/switchguard.toml model --corner $(ALL_CORNERS) --out build/model_band

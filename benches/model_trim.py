@@ -10,13 +10,13 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.dirname(HERE))
 from spicerun import parse_figures, run  # noqa: E402
 from model import trim as law  # noqa: E402
-import trim as trim_bench  # noqa: E402
 
 SEARCH_TEMP_C = 27.0
 SEARCH_VDD_V  = 1.2
 STEP_UP       = 1.01            # gm/I from the gate voltage of a diode at I and 1.01 I
 MC_SAMPLES    = 2000
 MC_SEED       = 1
+REF_RESISTANCE = "10meg"        # the reference's output resistance
 
 #--- Devices that set the LNA current's mismatch -------------------------------------
 # Totals: M1 is two instances of 300u and M1r six of 20u, each with its own L draw.
@@ -67,6 +67,42 @@ def gm_deck(header, netlist, currents):
     return "\n".join(lines)
 
 
+def block_deck(header, netlist, iref, points):
+    """lna and bias at DC, each on a supply of its own; points = [(tag, code, temp_c, vdd_v)], each printed as
+    'tag = I_LNA' and 'tag_bias = I_bias', the bias block's VDD current."""
+    lines = [
+        "model_trim: LNA and bias block supply currents against the trim code",
+        f".include {header}",
+        f".include {netlist}",
+        ".param code=8 vsup=1.2",
+        f"Iref 0 IREF {iref:.6e}",
+        f"Rref IREF 0 {REF_RESISTANCE}",
+        "Vddl VDDL 0 {vsup}",
+        "Vddb VDDB 0 {vsup}",
+        "Vt0 T0 0 {vsup*(code-2*floor(code/2))}",
+        "Vt1 T1 0 {vsup*(floor(code/2)-2*floor(code/4))}",
+        "Vt2 T2 0 {vsup*(floor(code/4)-2*floor(code/8))}",
+        "Vt3 T3 0 {vsup*floor(code/8)}",
+        "Xb IREF T0 T1 T2 T3 VBIAS VCAS VDDB 0 bias",
+        "Xl RXN OUT VBIAS VCAS VDDL 0 lna",
+        "Rin RXN 0 50",
+        ".control",
+    ]
+    for tag, code, temp, vdd in points:
+        lines += [
+            f"alterparam code={code}",
+            f"alterparam vsup={vdd}",
+            "reset",
+            f"option temp={temp}",
+            "op",
+            f"let {tag} = -i(Vddl)",
+            f"let {tag}_bias = -i(Vddb)",
+            f"print {tag} {tag}_bias",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def trim_parameters(header, netlist, workdir, temp, vdd):
     """Trim currents at the search point and the corner, gm/I of the bias devices, and the model's figures."""
     iref = law.IREF_A
@@ -74,10 +110,11 @@ def trim_parameters(header, netlist, workdir, temp, vdd):
     # all codes at the search point, the mid code at the corner
     points = [(f"isearch{c}", c, SEARCH_TEMP_C, SEARCH_VDD_V) for c in range(law.N_CODES)]
     points.append(("iheld8", law.MID_CODE, temp, vdd))
-    log = run(workdir, "trim_currents", trim_bench.deck(header, netlist, iref, points))
-    fig = parse_figures(log, [p[0] for p in points])
+    log = run(workdir, "trim_currents", block_deck(header, netlist, iref, points))
+    fig = parse_figures(log, [p[0] + end for p in points for end in ("", "_bias")])
     search = [fig[f"isearch{c}"] for c in range(law.N_CODES)]
     i_mid = search[law.MID_CODE]
+    bias_error = fig[f"isearch{law.MID_CODE}_bias"] / law.bias_current(law.MID_CODE, iref) - 1.0
 
     # gm/I at each device's own current
     currents = {name: device_current(name, i_mid, iref) for name in DEVICES}
@@ -94,7 +131,8 @@ def trim_parameters(header, netlist, workdir, temp, vdd):
     sigma_mirror = law.ratio_sigma(sigma["mpr"], sigma["mpo"], sigma["mn0"], sigma["mnb"])
     sigma_ratio = law.ratio_sigma(sigma_replica, sigma_mirror)
 
-    # one nominal run shows no drift spread and no slopes; the span moves with its units alone
+    # one nominal run shows no drift spread and no slopes; the span moves with its units alone, and
+    # the bias block's VDD current with the reference and PMOS mirrors that set it
     span_units = sum(law.BIT_UNITS)
     law_span = law.relative_current(law.N_CODES - 1) - law.relative_current(0)
     fit = {
@@ -107,6 +145,8 @@ def trim_parameters(header, netlist, workdir, temp, vdd):
         "drift_mean": drift,
         "drift_slope": 0.0,
         "drift_sd": 0.0,
+        "bias_mean": bias_error,
+        "bias_sd": sigma_mirror,
         "bit_units": list(law.BIT_UNITS),
     }
     errors = sorted(part[0] for part in law.draw_parts(MC_SAMPLES, MC_SEED, fit))
@@ -117,6 +157,7 @@ def trim_parameters(header, netlist, workdir, temp, vdd):
         "trim_low_pct": low * 100,
         "trim_high_pct": high * 100,
         "trim_drift_pct": drift * 100,
+        "trim_bias_err_pct": bias_error * 100,
         "dnl_lsb": law.dnl_lsb(search),
         "sigma_replica_pct": sigma_replica * 100,
         "sigma_mirror_pct": sigma_mirror * 100,

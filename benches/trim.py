@@ -176,17 +176,18 @@ def trim_tool(*readings):
     return result.stdout
 
 
-def production_code(read):
+def production_code(read, iref):
     """The code that tools/trim.py gives from the mid-code reading and one more at the code it asks for.
 
-    read(code) is the current that the tester reads at a code.
+    read(code) is the VDD pin current that the tester reads at a code, and iref the IREF pin's current.
     """
     mid = f"{read(MID_CODE) * 1e3:.6f}"
-    first = parse_figures(trim_tool(mid), ["read_code"])["read_code"]
+    ref = f"--iref-ua={iref * 1e6:.4f}"
+    first = parse_figures(trim_tool(mid, ref), ["read_code"])["read_code"]
     if first != int(first) or not 0 <= first < N_CODES:
         raise RuntimeError(f"tools/trim.py asked for code {first}")
     first = int(first)
-    code = parse_figures(trim_tool(mid, str(first), f"{read(first) * 1e3:.6f}"), ["code"])["code"]
+    code = parse_figures(trim_tool(mid, str(first), f"{read(first) * 1e3:.6f}", ref), ["code"])["code"]
     if code != int(code) or not 0 <= code < N_CODES:
         raise RuntimeError(f"tools/trim.py gave code {code}")
     return int(code), first
@@ -246,7 +247,7 @@ def main():
             searched.update({code: measure(f"iread{code}_", [(code, *search)], levels["search"])[(code, *search)]})
         return searched[code][0]
 
-    code, code_read = production_code(pin_current)
+    code, code_read = production_code(pin_current, iref)
     aim = law.aimed_target(TARGET_A)
     code_search = pick_code({c: value[1] for c, value in searched.items()}, aim) if full else code
 
@@ -270,6 +271,8 @@ def main():
     print(f"i_pin_mid_ma = {searched[MID_CODE][0] * 1e3:.5f}")
     print(f"i_pin_read_ma = {searched[code_read][0] * 1e3:.5f}")
     print(f"i_mid_nominal_ma = {currents[MID_CODE] * IREF_A / iref * 1e3:.5f}")
+    bias = searched[MID_CODE][0] - currents[MID_CODE]
+    print(f"bias_err_pct = {(bias / law.bias_current(MID_CODE, iref) - 1) * 100:.4f}")
     print(f"i_read_ma = {currents[code_read] * 1e3:.5f}")
     print(f"i_search_ma = {currents[code] * 1e3:.5f}")
     print(f"i_held_ma = {i_held * 1e3:.5f}")

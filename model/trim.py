@@ -9,6 +9,7 @@ INPUT_UNITS  = 43.5                 # IREF side of the reference mirror
 BASE_UNITS   = 45.5                 # always on at PG
 BIT_UNITS    = (1, 2, 4, 8)         # TRIM0..TRIM3
 SINK_UNITS   = 23.0                 # the loop's sink Is at VBIAS, taken from the PMOS output
+GATE_UNITS   = 11.0                 # the loop's gate branch Ig, drawn from VDD through Rg
 PMOS_GAIN    = 17.125               # PG to X mirror
 REPLICA_GAIN = 5.0                  # LNA M1 over replica M1r
 N_CODES      = 16
@@ -57,6 +58,32 @@ def step_fraction():
 def trim_range():
     """(I(0), I(15)) over I(MID_CODE), minus 1: the reach below and above the mid code."""
     return relative_current(0) - 1.0, relative_current(N_CODES - 1) - 1.0
+
+
+#--- VDD pin --------------------------------------------------------------------------
+# The LNA and the bias block share the VDD pin. Beside the LNA's current the pin
+# carries both sides of the PMOS mirror and the loop's gate branch, which the
+# reference and the DAC set; the replica's mismatch to the LNA does not enter them.
+def bias_current(code, iref=IREF_A):
+    """I_bias = ((PMOS_GAIN + 1) (BASE_UNITS + u(code)) + GATE_UNITS) IREF / INPUT_UNITS."""
+    return ((PMOS_GAIN + 1.0) * (BASE_UNITS + units(code)) + GATE_UNITS) * iref / INPUT_UNITS
+
+
+def pin_current(code, iref=IREF_A):
+    """I_VDD = I_LNA + I_bias."""
+    return lna_current(code, iref) + bias_current(code, iref)
+
+
+def lna_from_pin(i_vdd, code, iref=IREF_A):
+    """I_LNA = I_VDD - I_bias(code, IREF); a reading that leaves nothing for the LNA fails."""
+    for name, value in (("VDD pin current", i_vdd), ("reference current", iref)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} {value!r} is not a positive number")
+    i_lna = i_vdd - bias_current(code, iref)
+    if i_lna <= 0:
+        raise ValueError(f"the VDD pin current {i_vdd:.6g} at code {code} is no more than the bias block's "
+                         f"{bias_current(code, iref):.6g}")
+    return i_lna
 
 
 #--- Code choice --------------------------------------------------------------------
@@ -121,11 +148,12 @@ def in_reach(i_mid, code, i_code, target=TARGET_A):
     return bottom - 0.5 * slope * BIT_UNITS[0] <= target <= top + 0.5 * slope * BIT_UNITS[0]
 
 
-def production_trim(read, target=TARGET_A):
-    """The production trim on a part whose current at a code is read(code): (final code, code read second)."""
-    i_mid = read(MID_CODE)
+def production_trim(read, iref=IREF_A, target=TARGET_A):
+    """The production trim on a part whose VDD pin current at a code is read(code), with the reference at
+    iref: (final code, code read second)."""
+    i_mid = lna_from_pin(read(MID_CODE), MID_CODE, iref)
     first = code_from_mid_current(i_mid, target)
-    return nearest_code(i_mid, first, read(first), target), first
+    return nearest_code(i_mid, first, lna_from_pin(read(first), first, iref), target), first
 
 
 def dnl_lsb(currents):
@@ -181,6 +209,8 @@ FIT_KEYS = (
     "drift_mean",     # held code's current at the corner over its 27 C current, minus 1, at e = 0
     "drift_slope",
     "drift_sd",
+    "bias_mean",      # the bias block's VDD current over the law's, minus 1
+    "bias_sd",
     "bit_units",      # mean weight of each bit in units, summing to the DAC's span
 )
 
@@ -195,7 +225,8 @@ def check_fit(fit):
         raise ValueError(f"fit holds a value that is not a finite number: {fit}")
     if len(fit["bit_units"]) != len(BIT_UNITS):
         raise ValueError(f"fit has {len(fit['bit_units'])} bit weights, not {len(BIT_UNITS)}")
-    if fit["mid_a"] <= 0 or min(fit["ratio_sd"], fit["step_sd"], fit["unit_sd"], fit["drift_sd"]) < 0:
+    if fit["mid_a"] <= 0 or min(fit["ratio_sd"], fit["step_sd"], fit["unit_sd"], fit["drift_sd"],
+                                fit["bias_sd"]) < 0:
         raise ValueError(f"fit has a current that is not positive or a negative sd: {fit}")
 
 
@@ -212,30 +243,35 @@ def drawn_currents(i_mid, step, weights):
             for code in range(N_CODES)]
 
 
-def draw_parts(count, seed, fit, target=TARGET_A):
+def draw_parts(count, seed, fit, target=TARGET_A, reference=None):
     """Parts drawn from a corner's fit, each trimmed as in production and held over its drift.
 
-    A part's reference is uniform within +-REF_SPREAD and its ratio e normal;
-    its span and drift lie on their lines in e with normal scatter, and each
-    bit takes its units' spread on the fit's mean weight, with the weights
-    scaled back to the DAC's span. Each part gives (error after trim %, error
-    before trim %, code, nearest code at 27 C).
+    A part's reference is uniform within +-REF_SPREAD, or the one given in A,
+    and its ratio e normal; its span and drift lie on their lines in e with
+    normal scatter, and each bit takes its units' spread on the fit's mean
+    weight, with the weights scaled back to the DAC's span. The tester reads
+    its VDD pin and its reference, and the bias block's current scatters about
+    the law's. Each part gives (error after trim %, error before trim %, code,
+    nearest code at 27 C).
     """
     check_fit(fit)
     span = sum(fit["bit_units"])
     rng = random.Random(seed)
     parts = []
     for _ in range(count):
-        reference = 1.0 + rng.uniform(-REF_SPREAD, REF_SPREAD)
+        drawn_reference = 1.0 + rng.uniform(-REF_SPREAD, REF_SPREAD)
         ratio = rng.gauss(0.0, fit["ratio_sd"])
         step = 1.0 + fit["step_mean"] + fit["step_slope"] * ratio + rng.gauss(0.0, fit["step_sd"])
         drift = fit["drift_mean"] + fit["drift_slope"] * ratio + rng.gauss(0.0, fit["drift_sd"])
         weights = [mean + sum(rng.gauss(0.0, fit["unit_sd"]) for _ in range(units))
                    for mean, units in zip(fit["bit_units"], BIT_UNITS)]
         weights = [weight * span / sum(weights) for weight in weights]
-        currents = drawn_currents(fit["mid_a"] * reference * (1.0 + ratio), step, weights)
+        bias = 1.0 + fit["bias_mean"] + rng.gauss(0.0, fit["bias_sd"])
+        iref = IREF_A * drawn_reference if reference is None else reference
+        currents = drawn_currents(fit["mid_a"] * iref / IREF_A * (1.0 + ratio), step, weights)
+        pins = [currents[k] + bias_current(k, iref) * bias for k in range(N_CODES)]
 
-        code, _ = production_trim(lambda k: currents[k], aimed_target(target))
+        code, _ = production_trim(lambda k: pins[k], iref, aimed_target(target))
         nearest = min(range(N_CODES), key=lambda k: abs(currents[k] - aimed_target(target)))
         after = abs(currents[code] * (1.0 + drift) - target) / target * 100.0
         before = abs(currents[MID_CODE] * (1.0 + drift) - target) / target * 100.0

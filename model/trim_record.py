@@ -14,22 +14,22 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from model import trim as law  # noqa: E402
 
 CORNERS     = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-POPULATION  = ("ff_hot", "ff_cold")
-WATCHED     = {"ff_hot": (13, 23, 37), "ff_cold": (149,)}     # parts named by the trim review
+POPULATION  = ("ss_cold", "ff_hot")
+REFERENCES  = ("47.5", "52.5")        # uA, both ends of the reference's spread
 BITS        = tuple(f"bit{k}_units" for k in range(len(law.BIT_UNITS)))
-NEEDED      = ("iref_ua", "i_mid_ma", "i_mid_nominal_ma", "step_err_pct", *BITS, "drift_pct", "err_27_pct",
-               "err_pct", "err_search_pct", "pre_err_pct", "code_read", "code", "code_search")
+POP_NEEDED  = ("iref_ua", "i_mid_ma", "bias_err_pct", "drift_pct", "err_27_pct", "err_pct", "pre_err_pct",
+               "code_read", "code")
+NEEDED      = (*POP_NEEDED, "i_mid_nominal_ma", "step_err_pct", *BITS, "err_search_pct", "code_search")
 SAMPLES     = 10000
 SEED        = 7
 LIMIT       = 4.0             # % after trim
 MIN_SAMPLES = 10              # fewer transistor samples give no fit
 FIT_SAMPLES = 50              # a corner, as make trim-record runs them
-POP_SAMPLES = 200             # a corner, as make trim-population runs them
-FIT_COMMAND = ("signoff sim signoff/switchguard.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot "
+POP_SAMPLES = 200             # a corner and reference, as make trim-population runs them
+FIT_COMMAND = ("TRIM_FULL=1 signoff sim signoff/switchguard.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot "
                f"--samples {FIT_SAMPLES} --seed 2")
-POP_COMMAND = f"signoff sim signoff/switchguard.toml trim --corner ff_hot,ff_cold --samples {POP_SAMPLES}"
-REF_COMMAND = "signoff sim signoff/switchguard.toml trim --corner ff_hot --samples 23 --at iref_ua=51.8,52.0"
-REFERENCED  = {"ff_hot": ((23, "51.8"), (23, "52.0"))}         # review parts rerun with a given reference
+POP_COMMAND = (f"signoff sim signoff/switchguard.toml trim --corner {','.join(POPULATION)} --samples {POP_SAMPLES} "
+               f"--at iref_ua={','.join(REFERENCES)}")
 WIDTH       = 115           # characters a line of the record's sentences
 _LINE       = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 _SAMPLE     = re.compile(r"^(\w+?)_sample_(\d+)$")
@@ -80,18 +80,24 @@ def samples(spec_dir, corner, count=None):
     return found
 
 
-def referenced(spec_dir):
-    """{(corner, sample, reference): figures} of the review's parts rerun with a given reference; any absent fails."""
+def population(spec_dir, corner, reference, count=None):
+    """{sample number: figures} of the trim bench's runs at one corner with the reference given in uA.
+
+    With a count, any other number of samples fails.
+    """
     folder = os.path.join(spec_dir, "trim")
     if not os.path.isdir(folder):
         raise FileNotFoundError(f"no trim runs in {spec_dir}")
     found = {}
-    for corner, parts in REFERENCED.items():
-        for number, reference in parts:
-            run_dir = os.path.join(folder, f"{corner}_iref_ua_{reference}_sample_{number}")
-            if not os.path.isdir(run_dir):
-                raise FileNotFoundError(f"no run of {corner} sample {number} with the reference at {reference} uA")
-            found[(corner, number, reference)] = read_figures(os.path.join(run_dir, "command.log"))
+    for name in os.listdir(folder):
+        match = _REFERENCED.match(name)
+        if match and match.group(1) == corner and match.group(2) == reference:
+            found[int(match.group(3))] = read_figures(os.path.join(folder, name, "command.log"), POP_NEEDED)
+    if not found:
+        raise ValueError(f"{folder}: no samples at {corner} with the reference at {reference} uA")
+    if count is not None and len(found) != count:
+        raise ValueError(f"{folder}: {len(found)} samples at {corner} with the reference at {reference} uA, "
+                         f"not {count}")
     return found
 
 
@@ -119,6 +125,7 @@ def fit(parts):
     ratio = [m / statistics.fmean(mid) - 1.0 for m in mid]
     step_mean, step_slope, step_sd = line(ratio, [p["step_err_pct"] / 100 for p in parts])
     drift_mean, drift_slope, drift_sd = line(ratio, [p["drift_pct"] / 100 for p in parts])
+    bias = [p["bias_err_pct"] / 100 for p in parts]
     weights = [[p[bit] * span / sum(p[b] for b in BITS) for bit in BITS] for p in parts]
     bit_means = [statistics.fmean(w[k] for w in weights) for k in range(len(BITS))]
 
@@ -134,6 +141,8 @@ def fit(parts):
         "drift_mean": drift_mean,
         "drift_slope": drift_slope,
         "drift_sd": drift_sd,
+        "bias_mean": statistics.fmean(bias),
+        "bias_sd": statistics.stdev(bias),
         "bit_units": bit_means,
     }
 
@@ -160,84 +169,86 @@ def summary(after, before, wrong):
     }
 
 
-def model_summary(corner_fit):
-    parts = law.draw_parts(SAMPLES, SEED, corner_fit)
+def model_summary(corner_fit, reference=None):
+    """The model's parts at a corner, with the reference drawn or given in uA."""
+    iref = None if reference is None else float(reference) * 1e-6
+    parts = law.draw_parts(SAMPLES, SEED, corner_fit, reference=iref)
     return summary([p[0] for p in parts], [p[1] for p in parts], sum(p[2] != p[3] for p in parts))
 
 
 def transistor_summary(parts):
-    return summary([p["err_pct"] for p in parts], [p["pre_err_pct"] for p in parts],
-                   sum(p["code"] != p["code_search"] for p in parts))
+    """The populations read only the codes that the script asks for, so their wrong picks are not known."""
+    return summary([p["err_pct"] for p in parts], [p["pre_err_pct"] for p in parts], None)
 
 
 #--- Record -----------------------------------------------------------------------------
-def population_row(corner, source, s):
-    return (f"| {corner} | {source} | {s['count']} | {s['mean']:.2f} | {s['sd']:.2f} | {s['p997']:.2f} "
-            f"| {s['worst']:.2f} | {s['above']} | {s['before_mean']:.2f} | {s['before_worst']:.2f} "
-            f"| {s['wrong']} |")
+def population_row(corner, reference, source, s):
+    wrong = "" if s["wrong"] is None else str(s["wrong"])
+    return (f"| {corner} | {reference} | {source} | {s['count']} | {s['mean']:.2f} | {s['sd']:.2f} "
+            f"| {s['p997']:.2f} | {s['worst']:.2f} | {s['above']} | {s['before_mean']:.2f} "
+            f"| {s['before_worst']:.2f} | {wrong} |")
 
 
-def comparison(corner, model, measured):
-    """One sentence on how the model stands against the transistor population at a corner."""
-    return (f"At {corner} the model's error after trim has a mean of {model['mean']:.2f} % and an sd of "
-            f"{model['sd']:.2f} % against {measured['mean']:.2f} % and {measured['sd']:.2f} % on transistors, "
-            f"its 99.7 % point is {model['p997']:.2f} % against a worst of {measured['worst']:.2f} % in "
-            f"{measured['count']} transistor samples, and it puts {100 - model['yield']:.2f} % of parts above "
-            f"{LIMIT:g} % where the transistors put {measured['above']} of {measured['count']}.")
+def comparison(corner, reference, model, measured):
+    """One sentence on how the model stands against the transistor population at a corner and reference."""
+    return (f"At {corner} with the reference at {reference} uA the model's error after trim has a mean of "
+            f"{model['mean']:.2f} % and an sd of {model['sd']:.2f} % against {measured['mean']:.2f} % and "
+            f"{measured['sd']:.2f} % on transistors, its 99.7 % point is {model['p997']:.2f} % against a worst "
+            f"of {measured['worst']:.2f} % in {measured['count']} transistor samples, and it puts "
+            f"{100 - model['yield']:.2f} % of parts above {LIMIT:g} % where the transistors put "
+            f"{measured['above']} of {measured['count']}.")
 
 
 def part_row(corner, number, p):
-    return (f"| {corner} | {number} | {p['iref_ua']:.2f} | {p['i_mid_ma']:.4f} | {int(p['code_read'])} "
-            f"| {int(p['code'])} | {int(p['code_search'])} | {p['err_27_pct']:.2f} | {p['drift_pct']:+.2f} "
-            f"| {p['err_pct']:.2f} | {p['err_search_pct']:.2f} |")
+    return (f"| {corner} | {number} | {p['iref_ua']:.2f} | {p['i_mid_ma']:.4f} | {p['bias_err_pct']:+.2f} "
+            f"| {int(p['code_read'])} | {int(p['code'])} | {p['err_27_pct']:.2f} | {p['drift_pct']:+.2f} "
+            f"| {p['err_pct']:.2f} |")
 
 
-def record(fit_dir, population_dir, reference_dir, command="make trim-record"):
+def record(fit_dir, population_dir, command="make trim-record"):
     runs = {corner: samples(fit_dir, corner, FIT_SAMPLES) for corner in CORNERS}
     fits = {corner: fit(list(runs[corner].values())) for corner in CORNERS}
     models = {corner: model_summary(fits[corner]) for corner in CORNERS}
-    population = {corner: samples(population_dir, corner, POP_SAMPLES) for corner in POPULATION}
-    for corner, numbers in WATCHED.items():
-        absent = [n for n in numbers if n not in population[corner]]
-        if absent:
-            raise ValueError(f"{population_dir}: no {corner} sample {', '.join(map(str, absent))}")
+    places = [(corner, reference) for corner in POPULATION for reference in REFERENCES]
+    measured = {place: population(population_dir, *place, POP_SAMPLES) for place in places}
 
     lines = [
         "# Trim error after production trim",
         "",
         f"This file is generated by `{command}` (`model/trim_record.py`); edit the model, not the file. The",
-        "model is fitted to the trim bench's transistor samples of a draw of its own,",
+        "model is fitted to the trim bench's transistor samples of a draw of its own, each with the 16-code search,",
         "",
         f"    {FIT_COMMAND}",
         "",
-        "and set beside the population of `make trim-population`,",
+        "and set beside the populations of `make trim-population`, with the reference at both ends of its spread,",
         "",
         f"    {POP_COMMAND}",
         "",
         "Each corner's model draws "
         f"{SAMPLES} parts (seed {SEED}). A part takes its reference uniform within +-{law.REF_SPREAD * 100:g} %,",
-        "and its mid-code current at the nominal reference, the DAC's span against the law, each bit's weight",
-        "and its drift from 27 C and 1.2 V to the corner as the transistor samples spread them. It is trimmed",
-        "as in production (a code from the mid-code current, one more reading at that code, and the code nearest",
-        f"the target on the line through the two) towards {law.TARGET_A * 1e3:g} mA with an aim of "
-        f"{law.AIM * 100:+.2f} %, and held over its drift.",
+        "or at the population's, and its mid-code current at the nominal reference, the DAC's span against the",
+        "law, each bit's weight, the bias block's VDD current against the law and its drift from 27 C and 1.2 V",
+        "to the corner as the transistor samples spread them. It is trimmed as in production (a code from the",
+        "mid-code VDD pin current, one more reading at that code, each taken less the bias block's current at",
+        "the reference read at the IREF pin, and the code nearest the target on the line through the two) towards",
+        f"{law.TARGET_A * 1e3:g} mA with an aim of {law.AIM * 100:+.2f} %, and held over its drift.",
         "",
         "## Fit to the transistor samples",
         "",
         "The span error and the drift are each fitted on a line in the part's ratio e (its mid-code current at",
         "the nominal reference over the corner's mean, minus 1); the slope is the change for e = 1, and the sd the",
-        "scatter about the line.",
+        "scatter about the line. The bias block's error is its VDD current over the law's at the mid code.",
         "",
         "| Corner | samples | I mid (mA) | ratio sd (%) | span error (%) | its slope | its sd (%) | unit sd (%) "
-        "| drift (%) | its slope | its sd (%) |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| drift (%) | its slope | its sd (%) | bias error (%) | its sd (%) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         f = fits[corner]
         lines.append(f"| {corner} | {len(runs[corner])} | {f['mid_a'] * 1e3:.3f} | {f['ratio_sd'] * 100:.2f} "
                      f"| {f['step_mean'] * 100:+.2f} | {f['step_slope']:+.3f} | {f['step_sd'] * 100:.2f} "
                      f"| {f['unit_sd'] * 100:.2f} | {f['drift_mean'] * 100:+.2f} | {f['drift_slope']:+.3f} "
-                     f"| {f['drift_sd'] * 100:.2f} |")
+                     f"| {f['drift_sd'] * 100:.2f} | {f['bias_mean'] * 100:+.2f} | {f['bias_sd'] * 100:.2f} |")
 
     lines += [
         "",
@@ -257,50 +268,47 @@ def record(fit_dir, population_dir, reference_dir, command="make trim-record"):
 
     lines += [
         "",
-        "## Model against the transistor population",
+        "## Model against the transistor populations",
         "",
-        "| Corner | source | parts | mean | sd | 99.7 % | worst | above 4 % | before trim, mean | before trim, worst "
-        "| wrong picks |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "The populations read only the codes that the script asks for, so their wrong picks are not known.",
+        "",
+        "| Corner | IREF (uA) | source | parts | mean | sd | 99.7 % | worst | above 4 % | before trim, mean "
+        "| before trim, worst | wrong picks |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
-    measured = {corner: transistor_summary(list(population[corner].values())) for corner in POPULATION}
-    for corner in POPULATION:
-        lines.append(population_row(corner, "model", models[corner]))
-        lines.append(population_row(corner, "transistors", measured[corner]))
-    for corner in POPULATION:
-        lines += [""] + textwrap.wrap(comparison(corner, models[corner], measured[corner]), WIDTH)
+    summaries = {}
+    for place in places:
+        summaries[place] = (model_summary(fits[place[0]], place[1]), transistor_summary(list(measured[place].values())))
+        lines.append(population_row(*place, "model", summaries[place][0]))
+        lines.append(population_row(*place, "transistors", summaries[place][1]))
+    for place in places:
+        lines += [""] + textwrap.wrap(comparison(*place, *summaries[place]), WIDTH)
 
     lines += [
         "",
-        "## Transistor parts above 4 % and the review's parts",
+        "## Transistor parts above 4 % and each population's worst",
         "",
-        "Errors are in % of the target. The 27 C error is that of the production code, and the last column holds",
-        "the error at the corner of the code that the full 16-code search picks.",
+        "Errors are in % of the target, and the 27 C error is that of the production code.",
         "",
-        "| Corner | sample | IREF (uA) | I mid (mA) | code read | code | full search | 27 C error | drift "
-        "| error after trim | full search's code |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | sample | IREF (uA) | I mid (mA) | bias error | code read | code | 27 C error | drift "
+        "| error after trim |",
+        "|---|---|---|---|---|---|---|---|---|---|",
     ]
-    for corner in POPULATION:
-        listed = sorted(n for n, p in population[corner].items() if p["err_pct"] > LIMIT or n in WATCHED[corner])
-        lines += [part_row(corner, n, population[corner][n]) for n in listed]
-    lines += ["", "The review's part with its reference set rather than drawn:", "", f"    {REF_COMMAND}", "",
-              "| Corner | sample | IREF (uA) | I mid (mA) | code read | code | full search | 27 C error | drift "
-              "| error after trim | full search's code |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for (corner, number, _reference), p in sorted(referenced(reference_dir).items()):
-        lines.append(part_row(corner, number, p))
+    for corner, reference in places:
+        parts = measured[(corner, reference)]
+        worst = max(parts, key=lambda n: parts[n]["err_pct"])
+        listed = sorted(n for n, p in parts.items() if p["err_pct"] > LIMIT or n == worst)
+        lines += [part_row(corner, n, parts[n]) for n in listed]
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Trim model fitted to transistor samples, beside a population")
     parser.add_argument("fit_dir", help="spec folder of the trim bench's run at the five corners, for the fit")
-    parser.add_argument("population_dir", help="spec folder of the trim bench's population at ff_hot and ff_cold")
-    parser.add_argument("reference_dir", help="spec folder of the review's parts rerun with a given reference")
+    parser.add_argument("population_dir", help="spec folder of the trim bench's populations at both references")
     parser.add_argument("out", help="Markdown file to write")
     args = parser.parse_args(argv)
-    text = record(args.fit_dir, args.population_dir, args.reference_dir)
+    text = record(args.fit_dir, args.population_dir)
     with open(args.out, "w") as f:
         f.write(text)
     print(text)

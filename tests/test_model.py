@@ -203,8 +203,8 @@ def test_band_record_refuses_a_missing_run(tmp_path):
 SYNTHETIC_LAW = {"INPUT_UNITS": 40.0, "BASE_UNITS": 40.0, "BIT_UNITS": (1, 2, 4, 8), "SINK_UNITS": 20.0,
                  "PMOS_GAIN": 10.0, "REPLICA_GAIN": 10.0, "AIM": 0.0, "REF_SPREAD": 0.0}
 STILL_PART = {"mid_a": 4.6e-3, "ratio_sd": 0.0, "step_mean": 0.05, "step_slope": 0.0, "step_sd": 0.0,
-              "unit_sd": 0.0, "drift_mean": 0.02, "drift_slope": 0.0, "drift_sd": 0.0,
-              "bit_units": [1.0, 2.0, 4.0, 8.0]}
+              "unit_sd": 0.0, "drift_mean": 0.02, "drift_slope": 0.0, "drift_sd": 0.0, "bias_mean": 0.0,
+              "bias_sd": 0.0, "bit_units": [1.0, 2.0, 4.0, 8.0]}
 
 
 @pytest.fixture
@@ -225,6 +225,18 @@ def test_trim_model_one_part_by_hand(synthetic_law):
         assert code == nearest == 13
 
 
+def test_trim_model_bias_block_off_the_law(synthetic_law):
+    # The same part with its bias block drawing 10 % under the law, which at 50 uA is
+    # (11 (40 + code) + 11) x 1.25 uA: 0.674 mA at the mid code, 0.756 mA at code 14.
+    # Less the law's, the mid code reads 4.5326 mA and asks for 14 ((2373.6 / 4.5326 + 20)
+    # / 10 - 40 = 14.37); code 14 reads 5.1544 mA, nearest to 5.16, and holds 5.230 x 1.02:
+    # |5.3346 - 5.16| / 5.16 = 3.3837 %
+    parts = trim_law.draw_parts(3, 1, dict(STILL_PART, bias_mean=-0.10), target=5.16e-3)
+    for after, before, code, nearest in parts:
+        assert after == pytest.approx(3.3837, abs=1e-4)
+        assert (code, nearest) == (14, 13)
+
+
 def test_trim_model_drift_spread_comes_through(synthetic_law):
     # every part at code 12 (5.0 mA on the law), held with drift 2 % +- 0.5 %:
     # the error after trim is the drift itself, mean 2 % and sd 0.5 %
@@ -243,7 +255,8 @@ def test_trim_model_refuses_a_bad_fit():
 
 
 def trim_log(**changes):
-    figures = {"iref_ua": 50.0, "i_mid_ma": 5.0, "i_mid_nominal_ma": 5.0, "step_err_pct": 2.0, "bit0_units": 1.0,
+    figures = {"iref_ua": 50.0, "i_mid_ma": 5.0, "i_mid_nominal_ma": 5.0, "bias_err_pct": 0.0,
+               "step_err_pct": 2.0, "bit0_units": 1.0,
                "bit1_units": 2.0, "bit2_units": 4.0, "bit3_units": 8.0, "drift_pct": 2.0, "err_27_pct": 0.5,
                "err_pct": 2.5, "err_search_pct": 2.5, "pre_err_pct": 3.0, "code_read": 8, "code": 8,
                "code_search": 8, "dnl_lsb": 0.02}
@@ -265,12 +278,13 @@ def test_trim_fit_by_hand(tmp_path):
     #   span error 2 - s %: on the line 2 % - 0.5 e, no scatter
     #   bits (1.1, 2, 4, 7.9) / (0.9, 2, 4, 8.1) for s = +1 / -1; squares 10 x 0.02 = 0.2
     #   over 9 x (14 + 26 + 44 + 56) / 15 = 84 gives one unit's sd sqrt(0.2 / 84) = 4.8795 %
+    #   bias block -0.3 + 0.1 s %: mean -0.3 %, sd 0.1 sqrt(10 / 9) = 0.10541 %
     t = (1, 1, -1, -1, 1, 1, -1, -1, 0, 0)
     logs = {}
     for n in range(1, 11):
         s = 1 if n % 2 else -1
         logs[n] = trim_log(i_mid_nominal_ma=5.0 + 0.1 * s, drift_pct=2 + s + 0.5 * t[n - 1], step_err_pct=2 - s,
-                           bit0_units=1.0 + 0.1 * s, bit3_units=8.0 - 0.1 * s)
+                           bit0_units=1.0 + 0.1 * s, bit3_units=8.0 - 0.1 * s, bias_err_pct=-0.3 + 0.1 * s)
     write_trim_run(tmp_path, "tt", logs)
     parts = list(trim_record.samples(str(tmp_path), "tt", 10).values())
     fit = trim_record.fit(parts)
@@ -284,6 +298,8 @@ def test_trim_fit_by_hand(tmp_path):
     assert fit["step_sd"] == pytest.approx(0.0, abs=1e-9)
     assert fit["unit_sd"] == pytest.approx(0.048795, rel=1e-4)
     assert fit["bit_units"] == pytest.approx([1.0, 2.0, 4.0, 8.0], abs=1e-12)
+    assert fit["bias_mean"] == pytest.approx(-0.003, rel=1e-9)
+    assert fit["bias_sd"] == pytest.approx(0.0010541, rel=1e-4)
 
 
 @pytest.mark.parametrize("slope, sd", [(0.5, 3.4), (-0.5, 1.4), (0.0, 2.4)])
@@ -320,45 +336,46 @@ def test_trim_record_refuses_missing_runs(tmp_path):
         trim_record.fit([trim_record.read_figures(str(tmp_path / "trim" / "tt_sample_2" / "command.log"))] * 3)
 
 
-def test_trim_record_lists_failures_and_the_review_parts(tmp_path, monkeypatch):
+def write_population(spec, corner, reference, logs):
+    for number, text in logs.items():
+        folder = spec / "trim" / f"{corner}_iref_ua_{reference}_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+
+
+def test_trim_record_lists_failures_and_each_worst(tmp_path, monkeypatch):
     monkeypatch.setattr(trim_record, "SAMPLES", 500)
     monkeypatch.setattr(trim_record, "FIT_SAMPLES", 12)
     monkeypatch.setattr(trim_record, "POP_SAMPLES", 149)
     fit_dir, population = tmp_path / "fit", tmp_path / "population"
     for corner in trim_record.CORNERS:
-        write_trim_run(fit_dir, corner, {n: trim_log(i_mid_nominal_ma=4.9 + 0.02 * n, drift_pct=1 + 0.1 * n)
+        write_trim_run(fit_dir, corner, {n: trim_log(i_mid_nominal_ma=4.9 + 0.02 * n, drift_pct=1 + 0.1 * n,
+                                                     bias_err_pct=0.1 * (n % 3))
                                          for n in range(1, 13)})
-    for corner in trim_record.POPULATION:
-        logs = {n: trim_log() for n in range(1, 150)}
-        logs[5] = trim_log(err_pct=4.3, code=11, code_search=10)
-        write_trim_run(population, corner, logs)
-    reference = tmp_path / "reference"
-    for iref in ("51.8", "52.0"):
-        run_dir = reference / "trim" / f"ff_hot_iref_ua_{iref}_sample_23"
-        run_dir.mkdir(parents=True)
-        (run_dir / "command.log").write_text(trim_log(iref_ua=float(iref)))
-    text = trim_record.record(str(fit_dir), str(population), str(reference))
-    rows = [line for line in text.split("## Transistor parts")[1].splitlines() if line.startswith("| ff_")]
+    # every population's worst is listed; sample 5 of the first is also above 4 %, sample 9 only above 3
+    places = [(corner, reference) for corner in trim_record.POPULATION for reference in trim_record.REFERENCES]
+    for k, (corner, reference) in enumerate(places):
+        logs = {n: trim_log(iref_ua=float(reference)) for n in range(1, 150)}
+        logs[9] = trim_log(iref_ua=float(reference), err_pct=3.1 + 0.1 * k)
+        if k == 0:
+            logs[5] = trim_log(iref_ua=float(reference), err_pct=4.3, code=11)
+        write_population(population, corner, reference, logs)
+    text = trim_record.record(str(fit_dir), str(population))
+    rows = [line for line in text.split("## Transistor parts")[1].splitlines() if line.startswith("| ")]
     listed = [tuple(line.split(" | ")[:3]) for line in rows if line.split(" | ")[1].isdigit()]
-    assert [row[:2] for row in listed] == [("| ff_hot", "5"), ("| ff_hot", "13"), ("| ff_hot", "23"),
-                                           ("| ff_hot", "37"), ("| ff_cold", "5"), ("| ff_cold", "149"),
-                                           ("| ff_hot", "23"), ("| ff_hot", "23")]
-    assert [row[2] for row in listed[-2:]] == ["51.80", "52.00"]
+    first, reference = places[0]
+    assert listed[0] == (f"| {first}", "5", f"{float(reference):.2f}")
+    assert [(row[0][2:], row[1]) for row in listed[1:]] == [(corner, "9") for corner, _ in places[1:]]
     assert "generated by `make trim-record`" in text
-    assert "| ff_hot | transistors | 149 |" in text
+    assert f"| {first} | {reference} | transistors | 149 |" in text
 
-    # a population without the review's sample 149 at ff_cold gives no record, nor one short of a sample
-    (population / "trim" / "ff_cold_sample_149" / "command.log").unlink()
-    (population / "trim" / "ff_cold_sample_149").rmdir()
-    write_trim_run(population, "ff_cold", {150: trim_log()})
-    with pytest.raises(ValueError, match="no ff_cold sample 149"):
-        trim_record.record(str(fit_dir), str(population), str(reference))
-    shutil.rmtree(population / "trim" / "ff_cold_sample_150")
-    with pytest.raises(ValueError, match="148 samples at ff_cold, not 149"):
-        trim_record.record(str(fit_dir), str(population), str(reference))
-
-    # nor one without a review part's run at its given reference
-    write_trim_run(population, "ff_cold", {149: trim_log()})
-    shutil.rmtree(reference / "trim" / "ff_hot_iref_ua_52.0_sample_23")
-    with pytest.raises(FileNotFoundError, match="reference at 52.0 uA"):
-        trim_record.record(str(fit_dir), str(population), str(reference))
+    # a population short of a sample gives no record, nor one without a reference's population
+    shutil.rmtree(population / "trim" / f"{first}_iref_ua_{reference}_sample_149")
+    with pytest.raises(ValueError, match=f"148 samples at {first} with the reference at {reference} uA, not 149"):
+        trim_record.record(str(fit_dir), str(population))
+    last, other = places[-1]
+    for folder in (population / "trim").glob(f"{last}_iref_ua_{other}_sample_*"):
+        shutil.rmtree(folder)
+    write_population(population, first, reference, {149: trim_log(iref_ua=float(reference))})
+    with pytest.raises(ValueError, match=f"no samples at {last} with the reference at {other} uA"):
+        trim_record.record(str(fit_dir), str(population))

@@ -120,13 +120,17 @@ def law_part(span):
 
 def test_production_code_is_the_nearest_through_the_script():
     # a part 5 % steeper than the law, with the target 5.6 of its steps above the mid code:
-    # the law reads code 14 (13.6 steps by the law), the part is nearest at code 13 (13.33)
+    # the law reads code 14 (13.6 steps by the law), the part is nearest at code 13 (13.33).
+    # The tester reads the VDD pin, which adds the bias block's current at 47.5 uA.
     s = trim.law.step_fraction()
     aim = trim.law.aimed_target()
     mid = aim / (1 + 5.6 * s)
     part = {c: mid * (1 + 1.05 * s * (c - 8)) for c in range(16)}
-    assert trim.production_code(part.__getitem__) == (13, 14)
+    iref = 47.5e-6
+    assert trim.production_code(lambda c: part[c] + trim.law.bias_current(c, iref), iref) == (13, 14)
     assert trim.pick_code(part, aim) == 13
+    # fed the LNA's own current as if it were the pin's, the script reads code 15 and sets it
+    assert trim.production_code(part.__getitem__, iref) == (15, 15)
 
 
 def test_dac_shape_of_the_law_and_of_a_longer_span():

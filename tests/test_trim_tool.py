@@ -15,6 +15,7 @@ from model import trim as law  # noqa: E402
 
 TOOL = os.path.join(ROOT, "tools", "trim.py")
 PARTS = os.path.join(ROOT, "tests", "cases", "trim_review_parts.csv")
+PIN_PARTS = os.path.join(ROOT, "tests", "cases", "trim_pin_parts.csv")
 
 _spec = importlib.util.spec_from_file_location("trim_tool", TOOL)
 trim_tool = importlib.util.module_from_spec(_spec)
@@ -29,13 +30,20 @@ def figures(text):
     return dict(line.split(" = ") for line in text.splitlines())
 
 
+def pin(lna_ma, code, iref_ua=None):
+    """The VDD pin reading, in mA as text, of a part on the law whose LNA draws lna_ma at a code."""
+    iref = (iref_ua or law.IREF_A * 1e6) * 1e-6
+    return f"{lna_ma + law.bias_current(code, iref) * 1e3:.6f}"
+
+
 def trim_part(currents_ma, *options):
-    """Both calls of the script on a part whose current at code c is currents_ma[c], as a tester makes them."""
-    mid = f"{currents_ma[law.MID_CODE]:.6f}"
-    first = tool(mid, *options)
+    """Both calls of the script on a part whose LNA current at code c is currents_ma[c], read at the VDD pin
+    as a tester reads it, with the reference at 50 uA."""
+    mid = pin(currents_ma[law.MID_CODE], law.MID_CODE)
+    first = tool(mid, "--iref-ua=50", *options)
     assert first.returncode == 0, first.stderr
     code = figures(first.stdout)["read_code"]
-    second = tool(mid, code, f"{currents_ma[int(code)]:.6f}", *options)
+    second = tool(mid, code, pin(currents_ma[int(code)], int(code)), "--iref-ua=50", *options)
     assert second.returncode == 0, second.stderr
     return figures(second.stdout)
 
@@ -45,11 +53,12 @@ def nearest(currents_ma, target_ma):
 
 
 #--- A synthetic law, by hand ---------------------------------------------------
-# INPUT 40, BASE 40, bits 1 2 4 8, SINK 20, PMOS 10, REPLICA 10, no aim:
+# INPUT 40, BASE 40, bits 1 2 4 8, SINK 20, PMOS 10, REPLICA 10, GATE 10, no aim:
 #   n(code) = 10 (40 + code) - 20 = 380 + 10 code ; n(8) = 460, n(0) = 380, n(15) = 530
 #   one step is 10 / 460 of the mid-code current: 0.1 mA a step at 4.6 mA
+#   at 40 uA the bias block draws (11 (40 + code) + 10) uA: 0.538 mA at the mid code, 0.450 at code 0
 SYNTHETIC = {"INPUT_UNITS": 40.0, "BASE_UNITS": 40.0, "BIT_UNITS": (1, 2, 4, 8), "SINK_UNITS": 20.0,
-             "PMOS_GAIN": 10.0, "REPLICA_GAIN": 10.0, "AIM": 0.0}
+             "PMOS_GAIN": 10.0, "REPLICA_GAIN": 10.0, "GATE_UNITS": 10.0, "AIM": 0.0, "IREF_A": 40e-6}
 
 
 @pytest.fixture
@@ -59,8 +68,8 @@ def synthetic(monkeypatch):
 
 
 def run_tool(capsys, *args):
-    """tools/trim.py in this process, so that it sees the synthetic law; (exit code, figures)."""
-    code = trim_tool.main(list(args))
+    """tools/trim.py in this process, so that it sees the synthetic law, at 40 uA; (exit code, figures)."""
+    code = trim_tool.main([*args, "--iref-ua", "40"])
     return code, figures(capsys.readouterr().out)
 
 
@@ -78,6 +87,13 @@ def test_law_hand_values(synthetic):
     low, high = law.trim_range()
     assert low == pytest.approx(380 / 460 - 1, rel=1e-12)
     assert high == pytest.approx(530 / 460 - 1, rel=1e-12)
+    assert law.bias_current(8, 40e-6) == pytest.approx(0.538e-3, rel=1e-12)
+    assert law.bias_current(0, 40e-6) == pytest.approx(0.450e-3, rel=1e-12)
+    # 4.6 + 0.538 mA at the pin; a reading of 0.538 mA or less leaves nothing for the LNA
+    assert law.pin_current(8, 40e-6) == pytest.approx(5.138e-3, rel=1e-12)
+    assert law.lna_from_pin(5.138e-3, 8, 40e-6) == pytest.approx(4.6e-3, rel=1e-12)
+    with pytest.raises(ValueError):
+        law.lna_from_pin(0.538e-3, 8, 40e-6)
 
 
 def test_units_rejects_bad_code():
@@ -87,15 +103,16 @@ def test_units_rejects_bad_code():
 
 
 #--- First pick, from the mid code alone ----------------------------------------
-# u = (460 x 5 / I + 20) / 10 - 40
-#   I = 5.0 mA -> 8.00 -> 8 ; I = 4.6 -> 12.00 -> 12 ; I = 5.5 -> 3.82 -> 4
-# A doubled step would give 10 and 6 for the last two; a swapped sign 4 and 12.
-@pytest.mark.parametrize("current_ma, code", [("5.0", 8), ("4.6", 12), ("5.5", 4)])
-def test_first_pick_hand_values(synthetic, capsys, current_ma, code):
-    exit_code, out = run_tool(capsys, current_ma)
+# The LNA draws I = the pin reading - 0.538 mA; u = (460 x 5 / I + 20) / 10 - 40
+#   pin 5.538 mA, I = 5.0 -> 8.00 -> 8 ; pin 5.138, I = 4.6 -> 12.00 -> 12 ; pin 6.038, I = 5.5 -> 3.82 -> 4
+# A doubled step would give 10 and 6 for the last two; a swapped sign 4 and 12. Taking the pin
+# reading for the LNA's current would give 4, 7 and 0.
+@pytest.mark.parametrize("pin_ma, lna_ma, code", [("5.538", 5.0, 8), ("5.138", 4.6, 12), ("6.038", 5.5, 4)])
+def test_first_pick_hand_values(synthetic, capsys, pin_ma, lna_ma, code):
+    exit_code, out = run_tool(capsys, pin_ma)
     assert exit_code == 0
     assert out == {"read_code": str(code), "target_ma": "5.0000"}
-    assert law.code_from_mid_current(float(current_ma) * 1e-3) == code
+    assert law.code_from_mid_current(lna_ma * 1e-3) == code
 
 
 #--- Second reading: a step 5 % off the law -------------------------------------
@@ -111,12 +128,13 @@ def test_first_pick_hand_values(synthetic, capsys, current_ma, code):
 ])
 def test_step_off_the_law_picks_the_nearest(synthetic, capsys, step_ma, target_ma, read, code, expected_ma):
     part = synthetic_part(4.6, step_ma)
-    exit_code, out = run_tool(capsys, "4.6", "--target-ma", target_ma)
+    exit_code, out = run_tool(capsys, pin(4.6, 8), "--target-ma", target_ma)
     assert exit_code == 0 and out["read_code"] == str(read)
-    exit_code, out = run_tool(capsys, "4.6", str(read), f"{part[read]:.6f}", "--target-ma", target_ma)
+    exit_code, out = run_tool(capsys, pin(4.6, 8), str(read), pin(part[read], read), "--target-ma", target_ma)
     assert exit_code == 0
     assert out["code"] == str(code)
-    assert float(out["expected_ma"]) == pytest.approx(expected_ma, abs=1e-4)
+    assert float(out["lna_ma"]) == pytest.approx(expected_ma, abs=1e-4)
+    assert float(out["expected_ma"]) == pytest.approx(float(pin(expected_ma, code)), abs=1e-4)
     assert float(out["step_ma"]) == pytest.approx(step_ma, abs=1e-5)
     assert out["in_reach"] == "1"
     assert nearest(part, float(target_ma)) == code
@@ -138,13 +156,13 @@ def test_step_off_the_law_on_the_real_law():
 def test_read_code_kept_on_a_part_that_follows_the_law(synthetic, capsys):
     # step 0.1 mA as the law says, 5.16 mA: I(14) = 5.2 is 0.04 off, I(13) = 5.1 is 0.06 off
     part = synthetic_part(4.6, 0.1)
-    exit_code, out = run_tool(capsys, "4.6", "14", f"{part[14]:.6f}", "--target-ma", "5.16")
+    exit_code, out = run_tool(capsys, pin(4.6, 8), "14", pin(part[14], 14), "--target-ma", "5.16")
     assert exit_code == 0 and out["code"] == "14"
 
 
 def test_mid_code_read_twice_takes_the_law_step(synthetic, capsys):
     # 5.0 mA reads code 8 again; the law's step 5.0 x 10 / 460 = 0.1087 mA stands in
-    exit_code, out = run_tool(capsys, "5.0", "8", "5.0")
+    exit_code, out = run_tool(capsys, pin(5.0, 8), "8", pin(5.0, 8))
     assert exit_code == 0
     assert out["code"] == "8"
     assert float(out["step_ma"]) == pytest.approx(5.0 * 10 / 460, abs=1e-5)
@@ -158,9 +176,9 @@ def test_mid_code_read_twice_takes_the_law_step(synthetic, capsys):
 @pytest.mark.parametrize("mid_ma, read, reach", [(4.0, 15, "0"), (6.5, 0, "0"), (4.6, 12, "1")])
 def test_both_end_codes(synthetic, capsys, mid_ma, read, reach):
     part = synthetic_part(mid_ma, mid_ma / 46)
-    exit_code, out = run_tool(capsys, str(mid_ma))
+    exit_code, out = run_tool(capsys, pin(mid_ma, 8))
     assert exit_code == 0 and out["read_code"] == str(read)
-    exit_code, out = run_tool(capsys, str(mid_ma), str(read), f"{part[read]:.6f}")
+    exit_code, out = run_tool(capsys, pin(mid_ma, 8), str(read), pin(part[read], read))
     assert exit_code == 0
     assert out["code"] == str(read) and out["in_reach"] == reach
 
@@ -171,30 +189,38 @@ def test_both_end_codes(synthetic, capsys, mid_ma, read, reach):
 @pytest.mark.parametrize("target_ma, read, code", [("5.24", 14, 15), ("3.86", 1, 0)])
 def test_end_code_reached_by_the_move(synthetic, capsys, target_ma, read, code):
     part = synthetic_part(4.6, 0.095)
-    exit_code, out = run_tool(capsys, "4.6", "--target-ma", target_ma)
+    exit_code, out = run_tool(capsys, pin(4.6, 8), "--target-ma", target_ma)
     assert exit_code == 0 and out["read_code"] == str(read)
-    exit_code, out = run_tool(capsys, "4.6", str(read), f"{part[read]:.6f}", "--target-ma", target_ma)
+    exit_code, out = run_tool(capsys, pin(4.6, 8), str(read), pin(part[read], read), "--target-ma", target_ma)
     assert exit_code == 0
     assert out["code"] == str(code) == str(nearest(part, float(target_ma))) and out["in_reach"] == "1"
 
 
 #--- Garbled or missing readings fail, with no code -------------------------------
-READ = str(law.code_from_mid_current(5.0e-3, law.aimed_target()))      # the code 5.0 mA asks for
+MID = "6.2"                                                      # pin mA, 5.07 mA in the LNA at 50 uA
+READ = str(law.code_from_mid_current(law.lna_from_pin(6.2e-3, law.MID_CODE), law.aimed_target()))
 OTHER = str((int(READ) + 1) % 16)
+REF = "--iref-ua=50"
 
 
 @pytest.mark.parametrize("args", [
-    [], ["abc"], ["5,0"], ["nan"], ["-4.9"], ["0"], ["inf"], ["5.0", "--target-ma", "x"],
-    ["5.0", READ],                        # second reading without its current
-    ["5.0", READ, "5.0", "5.1"],          # one reading too many
-    ["5.0", READ + ".0", "5.0"],          # code not a whole number
-    ["5.0", "x", "5.0"],
-    ["5.0", "16", "5.0"],
-    ["5.0", OTHER, "5.1"],                # a code the first call did not ask for
-    ["5.0", READ, "abc"],
-    ["5.0", READ, "nan"],
-    ["5.0", READ, ""],
-    ["3.5", "15", "3.4"],                 # falls with the code: not this DAC
+    [REF], ["abc", REF], ["5,0", REF], ["nan", REF], ["-4.9", REF], ["0", REF], ["inf", REF],
+    [MID, REF, "--target-ma", "x"],
+    [MID, READ, REF],                     # second reading without its current
+    [MID, READ, MID, "5.1", REF],         # one reading too many
+    [MID, READ + ".0", MID, REF],         # code not a whole number
+    [MID, "x", MID, REF],
+    [MID, "16", MID, REF],
+    [MID, OTHER, "6.3", REF],             # a code the first call did not ask for
+    [MID, READ, "abc", REF],
+    [MID, READ, "nan", REF],
+    [MID, READ, "", REF],
+    ["4.5", "15", "4.4", REF],            # the LNA's part falls with the code: not this DAC
+    ["1.0", REF],                         # less than the bias block draws at the mid code
+    [MID],                                # no reference current
+    [MID, "--iref-ua", "x"],
+    [MID, "--iref-ua", "-50"],
+    [MID, "--iref-ua", "nan"],
 ])
 def test_garbled_or_missing_reading_fails(args):
     p = tool(*args)
@@ -202,7 +228,7 @@ def test_garbled_or_missing_reading_fails(args):
     assert "code =" not in p.stdout
 
 
-#--- The review's parts, from transistor runs ---------------------------------------
+#--- The review's parts, from transistor runs, read at the pin through the law ---------
 def review_parts():
     """{part: [16 currents, mA]} of tests/cases/trim_review_parts.csv."""
     parts = {}
@@ -223,6 +249,31 @@ def test_review_part_gets_its_nearest_code(name):
     part = review_parts()[name]
     out = trim_part(part)
     assert int(out["code"]) == nearest(part, law.aimed_target() * 1e3)
+
+
+#--- Whole front ends read at the VDD pin, from transistor runs ----------------------
+def pin_parts():
+    """{part: ([16 VDD pin currents], [16 LNA currents]), mA} of tests/cases/trim_pin_parts.csv."""
+    parts = {}
+    with open(PIN_PARTS) as f:
+        for row in csv.DictReader(line for line in f if not line.startswith("#")):
+            codes = parts.setdefault(row["part"], {})
+            codes[int(row["code"])] = (float(row["vdd_pin_ma"]), float(row["lna_ma"]))
+    return {name: ([codes[c][0] for c in range(16)], [codes[c][1] for c in range(16)])
+            for name, codes in parts.items()}
+
+
+@pytest.mark.parametrize("name", ["tt", "ss", "ff"])
+def test_pin_part_gets_the_lna_nearest_code(name):
+    # the bias block draws 0.96 to 1.27 mA beside the LNA; taken for the LNA's, the pin
+    # readings of these parts ask for code 0, where the LNA is 12 % under the target
+    pins, lna = pin_parts()[name]
+    mid = f"{pins[law.MID_CODE]:.6f}"
+    first = figures(tool(mid, "--iref-ua=50").stdout)["read_code"]
+    out = figures(tool(mid, first, f"{pins[int(first)]:.6f}", "--iref-ua=50").stdout)
+    assert int(out["code"]) == nearest(lna, law.aimed_target() * 1e3)
+    assert float(out["lna_ma"]) == pytest.approx(lna[int(out["code"])], rel=0.003)
+    assert law.code_from_mid_current(pins[law.MID_CODE] * 1e-3, law.aimed_target()) == 0
 
 
 #--- Differential non-linearity ----------------------------------------------------

@@ -300,12 +300,12 @@ def plot_trim(values, record, png, run=None):
         one.set_ylabel(label, fontsize=7)
         one.legend(fontsize=7, loc="upper right")
     axes[1].set_xlabel("LNA bias current error after production trim (%)", fontsize=8)
-    axes[0].set_title("Error after trim, code from two readings at 27 C and 1.2 V, 4 % limit dashed",
+    axes[0].set_title("Error after trim, code from two VDD pin readings at 27 C and 1.2 V, 4 % limit dashed",
                       fontsize=9)
     figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.2, hspace=0.15)
     caption(figure, f"row trim_error of {run or shown(Path(values))} (20 samples a corner); model, "
             f"{trim_record.SAMPLES} draws a corner, fitted to {shown(Path(record))} (make trim-record)",
-            f"{', '.join(sorted(netlists))} bias and LNA; model from their transistor samples")
+            f"{', '.join(sorted(netlists))} front end; model from its transistor samples")
     save(figure, png)
 
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# trim.py  Production trim code from two current readings
+# trim.py  Production trim code from two VDD pin readings
 #-------------------------------------------------------------------------------
 import argparse
 import math
@@ -12,7 +12,7 @@ from model import trim as law  # noqa: E402
 
 
 def read_current_ma(text):
-    """The tester's reading in mA; anything but one positive finite number fails."""
+    """A current in mA; anything but one positive finite number fails."""
     try:
         value = float(text)
     except (TypeError, ValueError):
@@ -34,18 +34,22 @@ def read_code(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
-        description="Pick the LNA bias trim code from the LNA supply current at 27 C and VDD 1.2 V. "
-                    "First call: the current at the mid code (TRIM3..0 = 1000); it prints read_code. "
-                    "Second call: the same current, read_code and the current at read_code; it prints code.")
+        description="Pick the LNA bias trim code from the VDD pin current at 27 C, VDD 1.2 V and VDDH 3.3 V, in RX "
+                    "(RX_SEL = 1), with IREF from its own source and no DC load on LNA_OUT. "
+                    "First call: the pin current at the mid code (TRIM3..0 = 1000); it prints read_code. "
+                    "Second call: the same current, read_code and the pin current at read_code; it prints code. "
+                    "Both calls take the current into the IREF pin.")
     parser.add_argument("readings", nargs="+", metavar="READING",
-                        help="MID_MA, or MID_MA READ_CODE READ_MA (currents in mA)")
+                        help="MID_MA, or MID_MA READ_CODE READ_MA (VDD pin currents in mA)")
+    parser.add_argument("--iref-ua", required=True, help="current into the IREF pin during the readings, uA")
     parser.add_argument("--target-ma", default=str(law.TARGET_A * 1e3), help="LNA current wanted, mA")
     args = parser.parse_args(argv)
 
     try:
         if len(args.readings) not in (1, 3):
             raise ValueError(f"{len(args.readings)} readings given: MID_MA, or MID_MA READ_CODE READ_MA")
-        i_mid = read_current_ma(args.readings[0]) * 1e-3
+        iref = read_current_ma(args.iref_ua) * 1e-6
+        i_mid = law.lna_from_pin(read_current_ma(args.readings[0]) * 1e-3, law.MID_CODE, iref)
         target = law.aimed_target(read_current_ma(args.target_ma) * 1e-3)
         first = law.code_from_mid_current(i_mid, target)
 
@@ -60,7 +64,7 @@ def main(argv=None):
         if code_read != first:
             raise ValueError(f"the second reading is at code {code_read}, but this mid-code current asks for "
                              f"code {first}")
-        i_read = read_current_ma(args.readings[2]) * 1e-3
+        i_read = law.lna_from_pin(read_current_ma(args.readings[2]) * 1e-3, code_read, iref)
         code = law.nearest_code(i_mid, first, i_read, target)
         slope = law.unit_slope(i_mid, first, i_read)
         reach = law.in_reach(i_mid, first, i_read, target)
@@ -68,9 +72,11 @@ def main(argv=None):
         print(f"trim: {e}", file=sys.stderr)
         return 2
 
+    lna = i_read + slope * (law.units(code) - law.units(first))
     print(f"code = {code}")
     print(f"read_code = {first}")
-    print(f"expected_ma = {(i_read + slope * (law.units(code) - law.units(first))) * 1e3:.4f}")
+    print(f"expected_ma = {(lna + law.bias_current(code, iref)) * 1e3:.4f}")
+    print(f"lna_ma = {lna * 1e3:.4f}")
     print(f"step_ma = {slope * law.BIT_UNITS[0] * 1e3:.5f}")
     print(f"target_ma = {target * 1e3:.4f}")
     print(f"in_reach = {int(reach)}")
