@@ -3,7 +3,8 @@ SwitchGuard design review
 
 The design was reviewed four times: before any circuit existed (findings F1 to F11), again by cases worked
 step by step (cases 1 to 3), the first landed circuit with short runs at one corner (R1 to R4), and the signed-off
-front end's trim with runs of 200 and more mismatch samples at ff (T1 to T4).
+front end's trim with runs of 200 and more mismatch samples at ff (T1 to T4). T5 came from reading the trim at the
+IP's pins.
 The table below gives each failing case, its severity, the fix or the reason for none, and the test or run that
 covers it now. "CI" is ``signoff run signoff/switchguard.toml`` at the five corners, with the switch, trigger,
 clamp and drivers extracted from their layouts and the LNA, bias, logic, coils and pads as schematics; a block's
@@ -136,8 +137,8 @@ CI run named in the README.
      - The spread is cut at its cause, the kit's one L draw an instance on the 0.13 um devices: M1 in two
        instances, the replica 1:5 in six. The mid-code current spreads by 4.0 % with the reference's +-5 %, and its
        3.5 sigma ends lie within codes 0 and 15 (step 1.93 %). Failure 32.
-     - ``make trim-population`` (200 samples at ff_hot and ff_cold, doc/trim_record.md): worst 1.84 % at ff_cold,
-       sample 149 at 0.28 %; trim_error in CI.
+     - ``make trim-population`` (200 samples at ss_cold and ff_hot with IREF at 47.5 and 52.5 uA,
+       doc/trim_record.md): worst 2.14 %; trim_error in CI.
    * - T2
      - The held code's drift to ff_hot (+2.19 % mean, +3.32 % worst) adds to half a step, so ff_hot sample 23 with
        the reference at 51.8 uA ends at 4.25 %.
@@ -145,7 +146,7 @@ CI run named in the README.
      - The drift is cut at its causes (no switch in the DAC's current path, a stacked-diode reference mirror, no
        cascode on the sink) to +0.89 % mean at ff_hot, and the 27 C code is aimed 0.4 % low, which centres the
        drift over the corners (-0.47 % to +0.89 %). Failure 32.
-     - ``make trim-population``: worst 1.94 % at ff_hot; the drift table in doc/design.md, section 6.
+     - ``make trim-population``: worst 2.14 % at ff_hot; the drift table in doc/design.md, section 6.
    * - T3
      - The production trim's law takes a step of 2.260 % where a part at ff has 2.305 +- 0.035 %, so 12 of 245 parts
        get a code one off (ff_hot sample 23 with the reference at 52.0 uA: 4.66 %).
@@ -163,3 +164,8 @@ CI run named in the README.
        draw of its own (``--seed 2``), trims each part with the two readings of production, and sets the result
        beside the 200-sample population. Failure 34.
      - ``make trim-record`` (doc/trim_record.md).
+   * - T5
+     - Trim reads the LNA's own current, which no pin offers; given the VDD pin's, it sets code 0, 12.4 % low.
+     - Serious
+     - The script subtracts the bias block's current (code, IREF). Failure 40.
+     - Trim bench at the pins in CI; ``make trim-population``.

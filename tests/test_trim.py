@@ -144,3 +144,47 @@ def test_dac_shape_of_the_law_and_of_a_longer_span():
     assert weights == pytest.approx(list(trim.law.BIT_UNITS), abs=1e-9)
     with pytest.raises(ValueError):
         trim.dac_shape([5e-3 - 1e-5 * c for c in range(16)])
+
+
+#--- Nodesets from the run without the switch ------------------------------------------
+NODES_LOG = """Circuit: trim
+search_pin = 6.2e-03
+nodes at search
+xdut.xbias.pg = 7.2e-01
+xdut.xbias.g3 = 3.6e-01
+xdut.xbias.g = 4.6e-01
+xdut.xlna.xls.l1#branch = 5.1e-03
+n.xdut.xbias.xinvn0.nsg13_lv_nmos#gp = 1.6e-08
+xdut.xdrv.net_10_95_21_11 = 3.3e+00
+xdut.rxn = 0.0e+00
+ant = 1.1e+00
+nodes at hold
+xdut.xbias.pg = 8.9e-01
+"""
+
+
+def test_node_voltages_keep_the_blocks_nets_only():
+    # the DAC's unit gate g3, device nodes (#), the switch's port rxn and top-level nets are left out
+    assert trim.node_voltages(NODES_LOG, "search") == {"xdut.xbias.pg": 0.72, "xdut.xbias.g": 0.46,
+                                                       "xdut.xdrv.net_10_95_21_11": 3.3}
+    assert trim.node_voltages(NODES_LOG, "hold") == {"xdut.xbias.pg": 0.89}
+
+
+def test_node_voltages_missing_or_garbled_fail():
+    with pytest.raises(ValueError, match="no node voltages at corner"):
+        trim.node_voltages(NODES_LOG, "corner")
+    with pytest.raises(ValueError):
+        trim.node_voltages(NODES_LOG.replace("7.2e-01", "7.2e-O1"), "search")
+    with pytest.raises(ValueError):
+        trim.node_voltages(NODES_LOG.replace("8.9e-01", "nan"), "hold")
+    with pytest.raises(ValueError, match="no node voltages at hold"):
+        trim.node_voltages(NODES_LOG.replace("xdut.xbias.pg = 8.9e-01", "ant = 1.0"), "hold")
+
+
+def test_switchless_top_drops_the_switch_alone(tmp_path):
+    with open(trim.TOP) as f:
+        whole = f.read().splitlines()
+    with open(trim.switchless_top(str(tmp_path / "top.sp"))) as f:
+        kept = f.read().splitlines()
+    assert [line for line in whole if line not in kept] == [line for line in whole if line.startswith("Xsw ")]
+    assert len(kept) == len(whole) - 1

@@ -305,7 +305,8 @@ def plot_trim(values, record, png, run=None):
     figure.subplots_adjust(left=0.1, right=0.98, top=0.93, bottom=0.2, hspace=0.15)
     caption(figure, f"row trim_error of {run or shown(Path(values))} (20 samples a corner); model, "
             f"{trim_record.SAMPLES} draws a corner, fitted to {shown(Path(record))} (make trim-record)",
-            f"{', '.join(sorted(netlists))} front end; model from its transistor samples")
+            f"front end, {', '.join(sorted(netlists))} as signoff names it (LNA and bias schematic, drawn blocks "
+            f"extracted without --schematic); model from its transistor samples")
     save(figure, png)
 
 

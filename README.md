@@ -47,7 +47,10 @@ come from `signoff sim signoff/switchguard.toml rx stab loop tx hbm leak ramp po
 extracted columns come from CI (`.ci/run` on a clean clone, `signoff run signoff/switchguard.toml`, SIGNOFF PASS),
 where the switch, trigger and detector, clamp and drivers are their extracted layouts and the LNA, bias, coils,
 pads and routed logic are netlists. The table is written by `tools/summary.py` from the two runs'
-`spec/values.csv`. The model's own figures, its records and the plots are in the datasheet, `doc/datasheet.md`.
+`spec/values.csv`. The trim rows come from runs of revision 2090d5a, whose trim bench reads the whole front end at
+its VDD pin: `signoff sim signoff/switchguard.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` with the drawn
+blocks extracted, and the same with `--schematic`. The model's own figures, its records and the plots are in the
+datasheet, `doc/datasheet.md`.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Schematic status | Extracted tt | Extracted worst | Extracted status |
 |---|---|---|---|---|---|---|---|---|
@@ -66,8 +69,8 @@ pads and routed logic are netlists. The table is written by `tools/summary.py` f
 | hbm_gate | <= 3 | V | 1.15 | 1.15 (ss_cold) | met | 0.97 | 0.97 (tt) | met |
 | leakage | <= 2 | uA | 0.09699 | 0.3462 (ff_cold temp=125 vddh=3.6) | met | 0.09708 | 0.3438 (ff_cold temp=125 vddh=3.6) | met |
 | clamp_ramp | <= 0.25 | V | 0.03538 | 0.04167 (ff_hot) | met | 0.04407 | 0.05006 (ff_hot) | met |
-| trim_error | <= 4 | % | 1.333 | 1.934 (ss_cold sample 11) | met | 1.333 | 1.934 (ss_cold sample 11) | met |
-| trim_before | printed (stretch) | % | 11.41 | 11.68 (ss_hot sample 6) | printed | 11.41 | 11.68 (ss_hot sample 6) | printed |
+| trim_error | <= 4 | % | 1.282 | 2.128 (ff_hot sample 10) | met | 1.208 | 1.947 (ff_hot sample 13) | met |
+| trim_before | printed (stretch) | % | 8.534 | 9.343 (ss_hot sample 2) | printed | 12.92 | 13.18 (ss_hot sample 15) | printed |
 | power_rx | <= 13 | mW | 7.822 | 7.822 (tt) | met | 7.822 | 7.822 (tt) | met |
 | main_rx_tt | >= 10 | dB | 20.91 | 20.91 (tt) | met | 20.95 | 20.95 (tt) | met |
 | main_rx | >= 10 | dB | 20.91 | 19.23 (ff_hot) | met | 20.95 | 19.3 (ff_hot) | met |
@@ -89,10 +92,12 @@ pads and routed logic are netlists. The table is written by `tools/summary.py` f
 | tx_ant_trough | >= 0 | V | 0.4787 | 0.3672 (ss_cold) | met | 0.4786 | 0.3684 (ss_cold) | met |
 | trim_dnl | <= 0.5 | LSB | 0.0039 | 0.0047 (ff_cold) | met | 0.0039 | 0.0047 (ff_cold) | met |
 
-The trim was also run outside CI over 200 mismatch samples at ff_hot and at ff_cold (`make trim-population`, bias
-and LNA as schematics). The error after trim has a mean of 0.67 % and 0.72 %, an sd of 0.46 % and 0.51 %, and a
-worst of 1.94 % (ff_hot, sample 153) and 1.83 % (ff_cold, sample 20), against 4 %; no sample is above 3.5 %, and the
-error before trim reaches 13.5 %. The model's record, set beside that population, is `doc/trim_record.md`.
+The trim was also run outside CI over 200 mismatch samples at ss_cold and at ff_hot, the corners with the largest
+error after trim in the trim rows' 20 samples a corner, each with the reference at 47.5 and at 52.5 uA, the two ends of its spread
+(`make trim-population` on revision 2090d5a, drawn blocks extracted). Over the four populations the error after
+trim has a mean of 0.62 to 0.93 %, an sd of 0.42 to 0.57 % and a worst of 2.14 % (ff_hot, 52.5 uA, sample 152),
+against 4 %, and the error before trim reaches 18.4 %. The model's record, set beside those populations, is
+`doc/trim_record.md`.
 
 That CI run took 649 s of wall time and 64.9 CPU-minutes (user and system time of `time bash .ci/run`) on an
 8-core machine with nothing beside it. Each bench's CPU time a corner, and the budget that a new bench must keep,
@@ -111,7 +116,7 @@ LVS in `signoff/clamp.toml`, `trsw_shunt_source_via` (a missing via row in the R
     make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
     make logic      # the mode logic's self-checking bench and power-up test in Icarus
     make flow       # the mode logic through the kit's stock OpenROAD flow; rewrites ip/swctl.sp
-    make trim-population  # 200 transistor samples of the trim at ff_hot and ff_cold, outside CI (minutes)
+    make trim-population  # 200 transistor samples of the trim at ss_cold and ff_hot, IREF at both ends (hours)
     make trim-record  # the trim model fitted to transistor samples, beside that population (doc/trim_record.md)
     make model-band   # the model's NF and gain over 2.40 to 2.48 GHz at every corner (doc/model_band.md)
     make plots      # the datasheet's PNGs in doc/
@@ -139,7 +144,7 @@ CORNER=ss_hot` prints its CPU time.
 | `rtl/` | the mode logic in SystemVerilog, its self-checking testbench and its power-up test |
 | `flow/` | the logic's run through the kit's stock OpenROAD flow (`flow/run.sh`), its report reader and the netlist writer |
 | `model/` | the Python model: Friis cascade and gain (`cascade.py`, `rx.py`), parameter files per corner (`params/`, generated by `make model-band`), the trim law and mismatch (`trim.py`), the band and trim records |
-| `tools/` | `trim.py`, the production trim (a code from two current readings); `plots.py`, the datasheet's PNGs; `summary.py`, the results tables |
+| `tools/` | `trim.py`, the production trim (a code from two VDD pin readings and the IREF current); `plots.py`, the datasheet's PNGs; `summary.py`, the results tables |
 | `plots/` | the decks behind the datasheet's curves and their configuration |
 | `layout/` | one Magic Tcl script a drawn block, the project's own netlists of the two blocks with the kit's ESD diode, the GDS post-step and the picture script |
 | `benches/` | plain ngspice decks, one question each, the HBM tester, and the command benches `loop.py`, `trim.py`, `model.py` and `logic.py` |

@@ -57,8 +57,8 @@ not change.
 
 The tx figures hold two transient runs at each corner (three at ff_hot, where the 100 ohm antenna takes a
 preset), about 28 s each once the extraction is taken off; before, each ran 8 to 10 minutes. main holds both
-supply orders in one run. Where a command bench lists no drawn block (trim, loop, logic), its figure has no
-extraction in it.
+supply orders in one run. Where a command bench lists no drawn block (loop, logic), its figure has no extraction
+in it. The trim figures are those of the bench before it read the VDD pin (section 6).
 
 ## 4. Figures, old deck against new
 
@@ -183,7 +183,7 @@ what those runs cost in this revision.
 | main | 240 | 5 | 941 |
 | drv | 120 | 5 | 274 |
 | hbm | 100 | 5 | 341 |
-| trim | 240 (21 runs) | 105 | 707 |
+| trim | 480 (21 runs) | 105 | 707 (bench before section 6) |
 | model | 70 | 5 | 168 |
 | ramp | 70 | 5 | 207 |
 | rx | 45 | 5 | 123 |
@@ -199,10 +199,21 @@ side on 8 cores, from the CI run of revision d14e0df. That run took 649 s of wal
 56 in the whole front end's configuration, 8.7 in the four blocks' own (DRC, LVS, extraction and their rows) and
 the rest in the tests and the layouts. The open work adds to it: the zap modes on every pin and supply, with a
 1 kV zap of the extracted core at about 75 s over the hbm bench's 1 us window, the LNA and bias extracted in every run, which
-raises the cost of every time point, and the PA driver's benches (pa, pa_vswr, pa_stab and pa_zap). Together they
-may take up to 85 CPU-minutes before CI reaches 150, and each states its CPU time a corner in this table as it
+raises the cost of every time point, and the PA driver's benches (pa, pa_vswr, pa_stab and pa_zap). With the trim
+bench of section 6 they may take up to about 65 CPU-minutes before CI reaches 150, and each states its CPU time a corner in this table as it
 lands.
 
 A new user's first command, `make sim`, runs every bench but the flow once at tt and prints its table. On a fresh
 clone of revision d14e0df, with nothing beside it on 8 cores, it built the layouts and printed the table in 212 s
 of wall time (12.4 CPU-minutes). The flow is left to `make flow`, since it alone takes about five minutes.
+
+## 6. The trim bench at the VDD pin
+
+Since revision 2090d5a the trim bench reads the whole front end at its VDD pin, with the drawn blocks extracted.
+A sample makes one run of the front end without its switch, for the nodesets, and three of the whole front end:
+the mid code, the code that the script asks for, and the held and mid codes at the corner. Each whole run parses
+for about 2.5 s and solves a point in about 1.2 s; the nominal run reads all sixteen codes. `signoff sim
+signoff/switchguard.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on that revision, alone on 8 cores, took
+2161 s of user time for its 105 runs, about 410 s a corner where the bench took 145 to 214 s before, so the trim
+rows add about 20 CPU-minutes to CI. Per-corner figures from `make cpu-time` were not measured for this bench.
+

@@ -73,7 +73,9 @@ with where it fell. They are written by `tools/summary.py` from the runs named a
 The figures below come from CI on a clean clone of revision d14e0df, whose benches and circuits are this
 revision's (`.ci/run`, which runs `signoff run signoff/switchguard.toml`, "the CI run" below). The switch, trigger
 and detector, clamp and drivers are extracted from their layouts, and the LNA, bias, coils, pads and routed logic
-are netlists. This is the source that sign-off judges.
+are netlists. This is the source that sign-off judges. The trim rows come from `signoff sim
+signoff/switchguard.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on revision 2090d5a, whose trim bench
+reads the whole front end at its VDD pin, with the same blocks extracted.
 
 | Row | Limit | Unit | Extracted tt | Extracted worst | Extracted status |
 |---|---|---|---|---|---|
@@ -92,8 +94,8 @@ are netlists. This is the source that sign-off judges.
 | hbm_gate | <= 3 | V | 0.97 | 0.97 (tt) | met |
 | leakage | <= 2 | uA | 0.09708 | 0.3438 (ff_cold temp=125 vddh=3.6) | met |
 | clamp_ramp | <= 0.25 | V | 0.04407 | 0.05006 (ff_hot) | met |
-| trim_error | <= 4 | % | 1.333 | 1.934 (ss_cold sample 11) | met |
-| trim_before | printed (stretch) | % | 11.41 | 11.68 (ss_hot sample 6) | printed |
+| trim_error | <= 4 | % | 1.208 | 1.947 (ff_hot sample 13) | met |
+| trim_before | printed (stretch) | % | 12.92 | 13.18 (ss_hot sample 15) | printed |
 | power_rx | <= 13 | mW | 7.822 | 7.822 (tt) | met |
 | main_rx_tt | >= 10 | dB | 20.95 | 20.95 (tt) | met |
 | main_rx | >= 10 | dB | 20.95 | 19.3 (ff_hot) | met |
@@ -119,7 +121,8 @@ are netlists. This is the source that sign-off judges.
 
 The figures below come from `signoff sim signoff/switchguard.toml rx stab loop tx hbm leak ramp power main trim drv
 model --schematic --out build/schematic` on revision d14e0df, with every block as its schematic. The logic's rows do not depend on the
-analog netlist and were not part of this run; they are in table 4.1.
+analog netlist and were not part of this run; they are in table 4.1. The trim rows come from the trim bench alone
+with `--schematic` on revision 2090d5a.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Schematic status |
 |---|---|---|---|---|---|
@@ -138,8 +141,8 @@ analog netlist and were not part of this run; they are in table 4.1.
 | hbm_gate | <= 3 | V | 1.15 | 1.15 (ss_cold) | met |
 | leakage | <= 2 | uA | 0.09699 | 0.3462 (ff_cold temp=125 vddh=3.6) | met |
 | clamp_ramp | <= 0.25 | V | 0.03538 | 0.04167 (ff_hot) | met |
-| trim_error | <= 4 | % | 1.333 | 1.934 (ss_cold sample 11) | met |
-| trim_before | printed (stretch) | % | 11.41 | 11.68 (ss_hot sample 6) | printed |
+| trim_error | <= 4 | % | 1.282 | 2.128 (ff_hot sample 10) | met |
+| trim_before | printed (stretch) | % | 8.534 | 9.343 (ss_hot sample 2) | printed |
 | power_rx | <= 13 | mW | 7.822 | 7.822 (tt) | met |
 | main_rx_tt | >= 10 | dB | 20.91 | 20.91 (tt) | met |
 | main_rx | >= 10 | dB | 20.91 | 19.23 (ff_hot) | met |
@@ -165,14 +168,15 @@ analog netlist and were not part of this run; they are in table 4.1.
 
 The model's own figures at each corner come from the model bench in the CI run of table 4.1: the Friis cascade of
 the ANT-side network, the switch and the LNA, each from a block run at that corner, and the trim law with Pelgrom
-mismatch from the kit's mismatch parameters.
+mismatch from the kit's mismatch parameters. The trim row comes from `signoff sim signoff/switchguard.toml model
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on revision 2090d5a, whose model trims each part from its VDD pin.
 
 | Row | Model figure | Limit | Unit | tt | Worst | Status |
 |---|---|---|---|---|---|---|
 | rx_gain | model's gain | >= 10 | dB | 20.93 | 19.26 (ff_hot) | met |
 | rx_nf | model's noise figure | <= 5.5 | dB | 2.658 | 3.622 (ss_hot) | met |
 | model_nf | model against transistors | <= 0.5 | dB | 0.0044 | 0.0071 (ff_hot) | met |
-| trim_error | model's 99.7th percentile of 2000 draws | <= 4 | % | 1.43 | 1.915 (ss_cold) | met |
+| trim_error | model's 99.7th percentile of 2000 draws | <= 4 | % | 1.526 | 1.961 (ss_cold) | met |
 
 ## 5. RX path
 
@@ -243,51 +247,72 @@ so one code is 1.92 % of the mid-code current and the reach is -15.3 % to +13.4 
 current over mismatch and the reference's +-5 % has equal room at both ends. The IREF pin sits at 0.53 to 0.84 V
 over the corners, which is the compliance the reference must give.
 
-Production trim needs two measurements of the LNA's supply current at 27 C and VDD = 1.2 V, and `tools/trim.py`
-is called once after each. The first, at the mid code (1000), gives the code to read next; the second, at that
-code, gives the code to set, the nearest to the target on the line through the two readings. The target is aimed
-0.4 % below 5 mA, which centres the held code's drift over supply and temperature (-0.47 % at ss_cold to +0.89 % at
-ff_hot, the means of 200 samples):
+Production trim reads the VDD pin current twice and calls `tools/trim.py` after each reading. Both readings are
+taken with the part as in the table below.
 
-    tools/trim.py 5.1478
+| Condition | Setting |
+|---|---|
+| Temperature | 27 C |
+| VDD | 1.2 V; the current into the VDD pin is read |
+| VDDH | 3.3 V |
+| RX_SEL | 1 (RX) |
+| IREF | the part's reference, from a source of its own and not from VDD; the current into the IREF pin is read |
+| TRIM3..TRIM0 | 1000 for the first reading, then the code that the script asks for |
+| LNA_OUT | the mixer input or open, with no DC load |
+| ANT, TXIN | AC-coupled or open |
+
+The VDD pin carries the bias block's current beside the LNA's, both sides of the PMOS mirror and the loop's gate
+branch, which the script takes off by the law
+
+    I_bias = (18.125 (45.5 + code) + 11) IREF / 43.5
+
+with IREF as read (1.127 mA at the mid code and 50 uA). The switch drivers and the mode logic draw under 0.01 uA
+from VDD under these conditions (the trim bench's whole front end against the model bench's bias block alone, on
+the nominal parts at tt, ss and ff). The first call, with the mid-code reading, gives the code to read next; the
+second, with the reading at that code, gives the code to set, the nearest to the target on the line through the
+two readings. The target is aimed 0.4 % below 5 mA, which centres the held code's drift over supply and
+temperature (-0.49 % at ss_cold to +0.95 % at ff_hot, the means of the trim bench's 20 samples). On the nominal
+part at tt (trim bench, extracted blocks):
+
+    tools/trim.py 6.2995 --iref-ua 50
     read_code = 6
-    tools/trim.py 5.1478 6 4.9504
+    tools/trim.py 6.2995 6 6.0575 --iref-ua 50
     code = 6
 
-The code is then held over supply and temperature. The trim bench does exactly this on transistors for each of 20
-mismatch samples at each corner (with the reference drawn within +-5 % from the sample's seed), prints the error
-after trim for the locked row, the error before trim, and the error that a full search over the 16 codes would
-have given.
+The code is then held over supply and temperature. The trim bench does exactly this on the whole front end for
+each of 20 mismatch samples at each corner, with the reference drawn within +-5 % from the sample's seed, and
+judges the LNA's own current, read through its source coil. It prints the error after trim for the locked row and
+the error before trim.
 
 ![Error after trim](plot_trim.png)
 
-The table gives the LNA current's error in the CI run (bias and LNA as schematics, 20 samples a corner).
+The table gives the LNA current's error in the trim rows of table 4.1 (switch, trigger, clamp and drivers
+extracted, 20 samples a corner).
 
 | Figure | Limit | tt | Worst |
 |---|---|---|---|
-| Error after production trim | 4 % | 1.33 % | 1.93 % (ss_cold, sample 11) |
-| Error with the best of all 16 codes, for comparison | | 1.33 % | 1.93 % (ss_cold, sample 11) |
-| Error before trim (mid code) | printed | 11.41 % | 11.68 % (ss_hot, sample 6) |
+| Error after production trim | 4 % | 1.21 % | 1.95 % (ff_hot, sample 13) |
+| Error before trim (mid code) | printed | 12.92 % | 13.18 % (ss_hot, sample 15) |
 | DAC differential non-linearity, nominal | 0.5 LSB | 0.004 LSB | 0.005 LSB (ff_cold) |
 
 CI's 20 samples a corner cannot show the tail of the population, so the trim bench was also run over 200 samples
-at ff_hot and at ff_cold (`make trim-population`, bias and LNA as schematics), the corners with the widest spread
-and the largest drift. The table gives the error after production trim there, beside the model's record
-(`make trim-record`, `doc/trim_record.md`), which draws 10000 parts a corner from spreads fitted to a separate
-draw of 50 transistor samples a corner and trims each with the same two readings.
+at ss_cold and ff_hot, the corners with the largest error after trim in the trim rows, each with the reference at
+47.5 and at 52.5 uA, the two ends of its spread (`make trim-population` on revision 2090d5a, drawn blocks
+extracted). The table gives the error after production trim there, beside the model's record (`make trim-record`,
+`doc/trim_record.md`), which draws 10000 parts at each corner and reference from spreads fitted to a separate draw
+of 50 transistor samples a corner and trims each from the same two pin readings.
 
-| Figure | Limit | ff_hot | ff_cold |
-|---|---|---|---|
-| Transistors, 200 samples: mean and sd | | 0.67 % and 0.46 % | 0.72 % and 0.51 % |
-| Transistors, 200 samples: worst | 4 % | 1.94 % (sample 153) | 1.83 % (sample 20) |
-| Transistors, 200 samples: error before trim, worst | printed | 13.47 % | 13.32 % |
-| Model, 10000 parts: mean, sd and 99.7 % point | | 0.66 %, 0.47 %, 1.97 % | 0.73 %, 0.50 %, 1.86 % |
-| Model, 10000 parts: worst | 4 % | 2.31 % | 2.04 % |
+| Figure | Limit | ss_cold, 47.5 uA | ss_cold, 52.5 uA | ff_hot, 47.5 uA | ff_hot, 52.5 uA |
+|---|---|---|---|---|---|
+| Transistors, 200 samples: mean and sd | | 0.84 % and 0.52 % | 0.93 % and 0.57 % | 0.62 % and 0.42 % | 0.73 % and 0.54 % |
+| Transistors, 200 samples: worst | 4 % | 1.87 % (sample 164) | 2.06 % (sample 144) | 2.08 % (sample 1) | 2.14 % (sample 152) |
+| Transistors, 200 samples: error before trim, worst | printed | 9.89 % | 18.40 % | 7.72 % | 17.39 % |
+| Model, 10000 parts: mean, sd and 99.7 % point | | 0.80 %, 0.53 %, 1.91 % | 0.83 %, 0.56 %, 2.01 % | 0.62 %, 0.43 %, 1.77 % | 0.65 %, 0.45 %, 1.89 % |
+| Model, 10000 parts: worst | 4 % | 2.12 % | 2.17 % | 2.02 % | 2.23 % |
 
-No transistor sample is above 3.5 %. The held code's drift from 27 C and 1.2 V, which the aim of 0.4 % centres,
-is +0.89 % at ff_hot and -0.25 % at ff_cold (means over the populations), and the reference's +-5 % with the
-replica's mismatch spreads the mid-code current by 4.0 % (one sigma), inside the reach of codes 0 and 15 at
-3.5 sigma.
+No transistor sample is above 2.2 %. The held code's drift from 27 C and 1.2 V, which the aim of 0.4 % centres, is
+-0.48 % at ss_cold and +0.92 % at ff_hot (means over the populations). With the reference at 52.5 uA the trim
+reaches down to code 0, and at 47.5 uA up to code 13.
 
 ## 9. Crossings and mismatch
 

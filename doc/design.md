@@ -123,15 +123,15 @@ group under 0.15 % (scratch runs of bias and lna, not kept). M1 is now two insta
 cut further, but the kit adds its outer fringe capacitance once an instance: thirty two-finger instances cost
 1.3 dB of gain, while two cost 0.04 dB (rx, tt and ss_hot, on the old bias).
 
-With the reference's +-5 %, the mid-code current at 27 C and 1.2 V is 5.148 mA +- 4.01 % (one sigma) over the
-200 samples of the ff population (trim, ff_hot and ff_cold, `--samples 200`). Codes 0 and 15 sit 15.4 % below and
+With the reference's +-5 %, the mid-code current at 27 C and 1.2 V is 5.148 mA +- 4.01 % (one sigma) over 200
+samples at ff (trim, ff_hot and ff_cold, `--samples 200`, when the bench ran the bias and LNA alone). Codes 0 and 15 sit 15.4 % below and
 13.6 % above it, a step of 1.93 %, so the population's spread at 3.5 sigma, 4.42 to 5.87 mA, comes to 5.0 mA
 within the codes with 0.5 % to spare at the low end and 0.7 % at the high end. The mid code sits 3 % above
 5.0 mA so that the two ends have equal room.
 
 The held code drifts from its value at 27 C and 1.2 V as below, over the same 200 samples at each corner (ff:
-the trim populations; tt and ss: the same seeds and reference draws through a scratch copy of the bench, which
-gives the ff_hot population's figures to the last digit). The error is the full search's.
+those runs; tt and ss: the same seeds and reference draws through a scratch copy of the bench, which gives the
+ff_hot figures to the last digit). The error is the full search's.
 
 | Corner | Drift, mean | Drift, sd | Drift, least to greatest | Error after trim, worst |
 |---|---|---|---|---|
@@ -152,12 +152,19 @@ saturation. The replica gives 0.3 %, because
 M2's drain sits at VDD and M2r's at VDD - 0.25 V. Raising X to VDD - 0.19 V would take 0.1 % off the last, but
 leaves Mpo at the edge of saturation at 125 C.
 
-Production trim (`tools/trim.py`) reads the LNA current at the mid code (1000) at 27 C and 1.2 V and solves this law
-for a code, then reads the current once more at that code and moves to the code nearest the aimed target on the
-line through the two readings. The law's step differs from a part's by its mismatch (1.93 % on transistors against
-the law's 1.92 % at ff, and up to several tenths of a step on one part), and one reading alone left 12 of 200 ff
-parts a code away from their nearest on the earlier bias. The target is aimed 0.4 % low, which centres the drift
-above. The figures after trim over the ff populations are in the trim record.
+Production trim (`tools/trim.py`) reads the VDD pin current at the mid code (1000) at 27 C and 1.2 V. The pin
+carries the bias block's current beside the LNA's, both sides of the PMOS mirror and the loop's gate branch:
+
+    I_bias = (18.125 (45.5 + code) + 11) IREF / 43.5,    1.127 mA at the mid code and 50 uA
+
+The script takes that off, with IREF read at its pin, and solves the law for a code, then reads the pin once more
+at that code and moves to the code nearest the aimed target on the line through the two readings. The bias block's
+current is set by the reference and PMOS mirrors alone, and it is off the law by 0.48 % (one sigma over the trim
+bench's 20 samples at each corner), which is 0.11 % of the LNA's current. The law's step differs from a
+part's by its mismatch (1.93 % on transistors against the law's 1.92 % at ff, and up to several tenths of a step on
+one part), and one reading alone left 12 of 200 ff parts a code away from their nearest on the earlier bias. The
+target is aimed 0.4 % low, which centres the drift above. The figures after trim over the populations are in the
+trim record.
 
 The first cascode bias, made from the PMOS mirror, formed a second, dead state and a positive loop that defeated
 the operating-point search at ss_cold (failure 19). The stacked diodes have a single operating point and need no

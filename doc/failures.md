@@ -393,3 +393,19 @@ Magic script.
   truncation tolerance.
 - Fix: trtol 1 beside the 20 ns step cap of failure 36: 238.3 uA.
 - Run: drv at tt and ss_cold with trtol 0.1 and with a 2 ns cap.
+
+## 40. Production trim read a current that no pin offers
+- What: the datasheet and `tools/trim.py` took the LNA's own supply current, but the LNA, the bias block, the
+  drivers' VDD side and the logic share the VDD pin. Fed the VDD pin current of the whole front end, the script set
+  code 0 or 1 on every part, and the error after trim was 4.1 to 20.6 % over the trim bench's 20 samples at tt
+  and at ss_cold (12.5 % on the nominal part at tt).
+- Cause: the pin carries the bias block's 1.13 mA (both sides of the PMOS mirror and the loop's gate branch) beside
+  the LNA's 5.17 mA at the mid code, and the script aimed that sum at 4.98 mA. The trim bench fed the script the
+  LNA's own supply, on a source of its own, so no run showed it.
+- Fix: the trim bench reads the VDD pin of the whole front end as a tester does, and the script takes the IREF
+  pin's current beside the two VDD readings and subtracts the bias block's current by the law. A first cut took
+  the LNA's share of the pin as a fixed fraction at each code. The replica's mismatch to the LNA moves that share by
+  0.60 % of the LNA's current (one sigma), and the error after trim reached 3.31 % (ss_cold, sample 12). The bias
+  block's own current moves with the reference and PMOS mirrors alone, by 0.11 % of the LNA's.
+- Run: trim with 20 samples at tt and ss_cold before, and at the five corners for the first cut and for the fix;
+  `make trim-population` (ss_cold and ff_hot, IREF at 47.5 and 52.5 uA); CI.
