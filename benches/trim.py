@@ -168,9 +168,15 @@ def node_voltages(log, tag):
     return found
 
 
+class TrimRefused(RuntimeError):
+    """tools/trim.py refused the part's readings (exit 2), as it would on a tester."""
+
+
 def trim_tool(*readings):
     """tools/trim.py called once for one reading, as on a tester; its 'name = value' lines."""
     result = subprocess.run([sys.executable, TRIM_TOOL, *readings], capture_output=True, text=True, timeout=60)
+    if result.returncode == 2:
+        raise TrimRefused(f"tools/trim.py {' '.join(readings)}: {result.stderr.strip()}")
     if result.returncode != 0:
         raise RuntimeError(f"tools/trim.py {' '.join(readings)}: exit {result.returncode}: {result.stderr.strip()}")
     return result.stdout
@@ -247,7 +253,17 @@ def main():
             searched.update({code: measure(f"iread{code}_", [(code, *search)], levels["search"])[(code, *search)]})
         return searched[code][0]
 
-    code, code_read = production_code(pin_current, iref)
+    # a part that the script refuses has no code and no error after trim, so trim_error finds no
+    # value and fails; its DAC's figures still stand
+    try:
+        code, code_read = production_code(pin_current, iref)
+    except TrimRefused as refusal:
+        print(f"iref_ua = {iref * 1e6:.4f}")
+        if full:
+            print(f"dnl_lsb = {law.dnl_lsb([searched[c][1] for c in range(N_CODES)]):.4f}")
+        print("trim_refused = 1")
+        print(f"trim: {refusal}", file=sys.stderr)
+        return
     aim = law.aimed_target(TARGET_A)
     code_search = pick_code({c: value[1] for c, value in searched.items()}, aim) if full else code
 

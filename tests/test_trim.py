@@ -188,3 +188,11 @@ def test_switchless_top_drops_the_switch_alone(tmp_path):
         kept = f.read().splitlines()
     assert [line for line in whole if line not in kept] == [line for line in whole if line.startswith("Xsw ")]
     assert len(kept) == len(whole) - 1
+
+
+def test_refused_readings_are_told_apart():
+    # a mid-code reading under the bias block's own current is refused (exit 2), not a crash
+    with pytest.raises(trim.TrimRefused):
+        trim.trim_tool("1.0", "--iref-ua=50")
+    with pytest.raises(RuntimeError):
+        trim.production_code(lambda code: 1.0e-3, 50e-6)

@@ -409,3 +409,12 @@ Magic script.
   block's own current moves with the reference and PMOS mirrors alone, by 0.11 % of the LNA's.
 - Run: trim with 20 samples at tt and ss_cold before, and at the five corners for the first cut and for the fix;
   `make trim-population` (ss_cold and ff_hot, IREF at 47.5 and 52.5 uA); CI.
+
+## 41. The planted DAC fault went uncaught once the trim read the pin
+- What: in CI, `bias_dac_msb_unit` (the DAC's top bit one unit short) was not caught: the trim bench exited 1 at
+  every corner, so trim_dnl had no value to fail.
+- Cause: with the step from code 7 to code 8 gone, the pin reading at code 7 lies above the mid code's, and
+  `tools/trim.py` refuses such a part (exit 2), which the bench took for a failed simulation.
+- Fix: a refused part prints its DAC's figures and no error after trim, so trim_error finds no value and fails,
+  and trim_dnl is judged.
+- Run: `signoff run signoff/switchguard.toml --only faults` (2 of 2 caught); CI.
