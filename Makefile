@@ -4,6 +4,7 @@
 # make sim        every bench but the flow once at tt, with one table of figures
 # make test       what CI runs: tests, layouts, signoff run on each configuration
 # make layout     every drawn block's GDS from its Magic script
+# make rules      wide-line spacing and latch-up ties on every drawn block
 # make crossings  each block's shortest bench at the crossings (outside CI)
 # make logic      the mode logic's bench and power-up test in Icarus
 # make flow       the mode logic through the stock flow; rewrites ip/swctl.sp
@@ -33,13 +34,13 @@ TRIM_POPULATION ?= build/trim_population
 TRIM_CORNERS    := ss_cold,ff_hot
 TRIM_REFERENCES := 47.5,52.5
 
-.PHONY: sim test deps unit signoff bench cpu-time layout layout-png crossings logic flow trim-population trim-record model-band plots clean
+.PHONY: sim test deps unit signoff bench cpu-time layout rules layout-png crossings logic flow trim-population trim-record model-band plots clean
 
 sim: layout
 	signoff sim signoff/switchguard.toml $(BENCHES) --corner tt --out build/sim
 	@cat build/sim/spec/table.md
 
-test: deps unit layout signoff
+test: deps unit layout rules signoff
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -71,6 +72,10 @@ crossings: layout
 	signoff sim crossings/trsw.toml trsw_loss --corner $(CROSSINGS) --out build/crossings/trsw
 
 layout: $(GDS)
+
+# the kit's deck in signoff run lets these rules through; see layout/rule_check.py
+rules: layout
+	@status=0; for b in $(BLOCKS); do $(PYTHON) layout/rule_check.py build/layout/$$b.gds $$b || status=1; done; exit $$status
 
 layout-png: layout
 	@for b in $(LAYOUTS:layout/%.tcl=%); do $(PYTHON) layout/render.py build/layout/$$b.gds doc/layout_$$b.png || exit 1; done

@@ -70,9 +70,10 @@ for {set i 0} {$i < 4} {incr i} {
     cut 6 0.3 [expr {$y + 6.0}] 19.6 [expr {$y + 10.2}]
     cut 6 22.2 [expr {$y + 0.2}] [expr {$clampw - 0.3}] [expr {$y + 4.2}]
 
-    # gate bar widened to take via1 and a Metal2 strip out to the trunk
-    rect m1 0.15 [expr {$y + 10.32}] [expr {$clampw - 0.15}] [expr {$y + 10.95}]
-    rect m2 0.1 [expr {$y + 10.45}] 42.8 [expr {$y + 10.85}]
+    # gate bar widened to take via1 and a Metal2 strip out to the trunk; both
+    # stop 0.22 um (Metal2 0.24 um) short of the next row's tie, as wide lines must
+    rect m1 0.15 [expr {$y + 10.32}] [expr {$clampw - 0.15}] [expr {$y + 10.93}]
+    rect m2 0.1 [expr {$y + 10.45}] 42.8 [expr {$y + 10.84}]
     cut 1 0.3 [expr {$y + 10.5}] [expr {$clampw - 0.3}] [expr {$y + 10.8}]
 
     # substrate tie under the row, taken up to the row's VSS strip in Metal3

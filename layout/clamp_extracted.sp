@@ -39,8 +39,8 @@ XRgpdD   rgpd_m3 gate VSS rppd w=0.5u l=97u
 
 *--- Wiring --------------------------------------------------------------------
 Cw0      VDDH  VSS   413.6f
-Cw1      gate  VSS   237.2f
-Cw2      gate  VDDH  76.3f
+Cw1      gate  VSS   233.0f
+Cw2      gate  VDDH  76.2f
 Cw3      gate  VDET  39.8f
 Cw4      VDET  VSS   38.9f
 Cw5      rcc   VSS   26.2f

@@ -69,14 +69,16 @@ rect metal6 17.8 14.2 26.0 44.8
 rect via5 18.2 14.9 25.3 44.1
 rect via6 18.3 14.7 25.5 44.3
 
-# TopMetal2 wider than 30 um needs a slit (Slt.c), so two strips joined at the ends
-rect metal7 17.8 0 160 28.2
-rect metal7 17.8 30.2 160 58.4
-rect metal7 17.8 0 26.0 58.4
+# TopMetal2 wider than 30 um needs a slit (Slt.c), so two strips joined at the
+# ends. Wide TopMetal2 lines side by side for more than 50 um stand 5 um apart,
+# here and from rcd and ESD_N above.
+rect metal7 17.8 0 160 25.5
+rect metal7 17.8 30.5 160 56.0
+rect metal7 17.8 0 26.0 56.0
 rect metal7 147.5 0 160 108.5
 foreach x1 {28.0 88.0} {
-    rect via6 $x1 1.0 [expr {$x1 + 57.2}] 28.0
-    rect via6 $x1 30.4 [expr {$x1 + 57.2}] 58.2
+    rect via6 $x1 1.0 [expr {$x1 + 57.2}] 25.3
+    rect via6 $x1 30.7 [expr {$x1 + 57.2}] 55.8
 }
 
 stack {metal3 metal4 metal5} 154 103.8 160 108.3
@@ -108,13 +110,13 @@ rect metal2 158.35 99.69 158.65 108.5
 rect metal2 158.0 107.5 159.0 108.5
 
 #--- rcd: Cdet, Rdet and the inv1 gates ----------------------------------------
-rect metal7 2.8 61.0 86.4 80.2
-rect metal7 2.8 82.2 86.4 101.4
+rect metal7 2.8 61.0 86.4 78.7
+rect metal7 2.8 83.7 86.4 101.4
 rect metal7 2.8 61.0 9.0 101.4
 rect metal7 80.0 61.0 86.4 108.5
 foreach x1 {3.0 46.0} {
-    rect via6 $x1 61.2 [expr {$x1 + 40.2}] 80.0
-    rect via6 $x1 82.4 [expr {$x1 + 40.2}] 101.2
+    rect via6 $x1 61.2 [expr {$x1 + 40.2}] 78.5
+    rect via6 $x1 83.9 [expr {$x1 + 40.2}] 101.2
 }
 
 rect metal6 80.0 103.1 86.4 108.5

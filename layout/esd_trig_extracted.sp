@@ -28,17 +28,17 @@ XCesdn2  ESD_N  VSS  cap_cmim      w=25.8u  l=25.8u
 *--- Wiring --------------------------------------------------------------------
 Cw1   ANT     ESDBUS  17.3f
 Cw2   ANT     VSS     16.0f
-Cw3   ESDBUS  ESD_N   9.94f
+Cw3   ESDBUS  ESD_N   9.46f
 Cw4   ESDBUS  VDDH    0.52f
-Cw5   ESDBUS  rcd     10.2f
+Cw5   ESDBUS  rcd     9.38f
 Cw6   ESDBUS  x       7.59f
-Cw7   ESDBUS  VSS     43.7f
+Cw7   ESDBUS  VSS     45.5f
 Cw8   ESD_N   rcd     2.86f
 Cw9   ESD_N   x       1.64f
 Cw10  ESD_N   VSS     19.5f
 Cw11  VDDH    VSS     0.83f
 Cw12  rcd     x       0.87f
-Cw13  rcd     VSS     20.6f
+Cw13  rcd     VSS     21.4f
 Cw14  x       VSS     6.82f
 Cw15  rd1     VSS     0.38f
 Cw16  rb1     VSS     0.37f

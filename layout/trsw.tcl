@@ -166,10 +166,11 @@ cut   6   0.0  46.5  81.16 52.66
 
 #--- Substrate ties ------------------------------------------------------------
 # Thin-oxide taps 0.3 um or more from the rows' thick-gate oxide: one under
-# the RX shunt, one column at each end of the rows and one between the TX
-# series and the TX shunt, all on VSS.
-foreach {x1 y1 x2 y2} {-1.2 6.6 200.9 7.2  -1.2 6.6 -0.6 47.0  200.3 6.6 200.9 20.0
-                       67.9 37.5 68.5 47.0} {
+# the RX shunt, one between the RX and TX series, one column at each end of
+# the rows and one between the TX series and the TX shunt, all on VSS. Every
+# part of a row is within 20 um of a tap (LU.b).
+foreach {x1 y1 x2 y2} {-1.2 6.6 200.9 7.2  -1.2 34.95 116.6 35.55  -1.2 6.6 -0.6 47.0
+                       200.3 6.6 200.9 20.0  67.9 37.5 68.5 47.0} {
     rect psd $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
 }
