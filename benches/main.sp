@@ -58,12 +58,10 @@ Cpc   pc     0      1p
 .include benches/mixer_load.sp
 Xdut ANT TXIN LNA_OUT RX_SEL T0 T1 T2 T3 IREF VDD VDDH 0 switchguard
 
-* Trapezoidal: gear read the gain 0.02 to 0.25 dB low at comparable steps. A
-* charge floor of 0.1 pC, ten times the default, takes a third of the steps
-* out of power-up and the mode changes; TX loss, the trough, the dips and the
-* gate peak stay within 0.001 dB and 0.6 mV of a reltol 1e-5 reference at
-* ss_cold.
-.options method=trap klu chgtol=1e-13
+* Trapezoidal: gear read the gain 0.02 to 0.25 dB low at comparable steps.
+* The charge floor stays at its default: at ten times it, the power-up, where
+* every charge lies under the floor, stopped on a step too small at ss_hot.
+.options method=trap klu
 
 .control
 set wr_singlescale
