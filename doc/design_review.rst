@@ -4,7 +4,7 @@ SwitchGuard design review
 The design was reviewed four times: before any circuit existed (findings F1 to F11), again by cases worked
 step by step (cases 1 to 3), the first landed circuit with short runs at one corner (R1 to R4), and the signed-off
 front end's trim with runs of 200 and more mismatch samples at ff (T1 to T4). T5 came from reading the trim at the
-IP's pins.
+IP's pins, and L1 to L4 from a rule check of the drawn blocks on a clean checkout, beyond what signoff's DRC shows.
 The table below gives each failing case, its severity, the fix or the reason for none, and the test or run that
 covers it now. "CI" is ``signoff run signoff/switchguard.toml`` at the five corners, with the switch, trigger,
 clamp and drivers extracted from their layouts and the LNA, bias, logic, coils and pads as schematics; a block's
@@ -169,3 +169,27 @@ CI run named in the README.
      - Serious
      - The script subtracts the bias block's current (code, IREF). Failure 40.
      - Trim bench at the pins in CI; ``make trim-population``.
+   * - L1
+     - The clamp's gate bars stand 0.20 um from the next row's tie in Metal1 and 0.23 um in Metal2, where wide
+       lines need 0.22 and 0.24 um (M1.e, M2.e).
+     - Minor
+     - Bar and strip end 0.22 and 0.24 um short of the tie. Failure 42.
+     - ``make rules`` in CI (``layout/rule_check.py``, tests/test_rule_check.py).
+   * - L2
+     - esd_trig's TopMetal2 strips stand 2.0 to 2.6 um apart over runs of more than 50 um, where wide lines need
+       5 um (TM2.bR).
+     - Minor
+     - Strips 5 um apart. Failure 42.
+     - ``make rules`` in CI.
+   * - L3
+     - The middle of the switch's RX and TX series rows is up to 34 um from a substrate tie, where every part of
+       an NMOS needs one within 20 um (LU.b).
+     - Serious
+     - A tie between the two rows. Failure 42.
+     - ``make rules`` in CI.
+   * - L4
+     - signoff's DRC, the kit's KLayout deck, passes all three: it shields a wide line with its own metal, and its
+       LU.b flags only an active that the tie's reach misses altogether.
+     - Serious
+     - ``layout/rule_check.py`` stands in for those rules; the pending list holds the tool's row.
+     - ``make rules`` in CI; tests/test_rule_check.py.

@@ -2,8 +2,8 @@
 
 ## 1. Where the time goes
 
-CI (`.ci/run`) runs the tests, builds the four drawn blocks' GDS and runs `signoff run` on each configuration in
-`signoff/`. Nearly all of its CPU time is ngspice in the whole front end's configuration, where the switch,
+CI (`.ci/run`) runs the tests, builds the four drawn blocks' GDS, checks their wide-line spacing and latch-up ties
+(`make rules`, under 1 s of CPU for the four) and runs `signoff run` on each configuration in `signoff/`. Nearly all of its CPU time is ngspice in the whole front end's configuration, where the switch,
 trigger, clamp and drivers are their extracted layouts (466 finger instances in the switch alone). A time point of
 that netlist costs about 40 ms at tt, so a bench's cost is the number of time points that it takes, and the
 benches are held to a CPU budget a corner (section 5).
@@ -195,7 +195,9 @@ what those runs cost in this revision.
 | logic | 5 | 1 | 0 |
 
 The last column is the sum of the wall times of CI's runs (each run's folder, first to last file), eight side by
-side on 8 cores, from the CI run of revision d14e0df. That run took 649 s of wall time and 64.9 CPU-minutes: about
+side on 8 cores, from the CI run of revision d14e0df. Since revision a03d1dd the main bench runs with the default
+charge floor (failure 43), which costs about a fifth more: `make cpu-time BENCH=main` gave 175 s at ff_cold and
+155 s at ss_hot on that revision, with one other simulation beside it. That run took 649 s of wall time and 64.9 CPU-minutes: about
 56 in the whole front end's configuration, 8.7 in the four blocks' own (DRC, LVS, extraction and their rows) and
 the rest in the tests and the layouts. The open work adds to it: the zap modes on every pin and supply, with a
 1 kV zap of the extracted core at about 75 s over the hbm bench's 1 us window, the LNA and bias extracted in every run, which

@@ -70,59 +70,56 @@ with where it fell. They are written by `tools/summary.py` from the runs named a
 
 ### 4.1 Extracted core
 
-The figures below come from CI on a clean clone of revision d14e0df, whose benches and circuits are this
-revision's (`.ci/run`, which runs `signoff run signoff/switchguard.toml`, "the CI run" below). The switch, trigger
-and detector, clamp and drivers are extracted from their layouts, and the LNA, bias, coils, pads and routed logic
-are netlists. This is the source that sign-off judges. The trim rows come from `signoff sim
-signoff/switchguard.toml trim --corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on revision 2090d5a, whose trim bench
-reads the whole front end at its VDD pin, with the same blocks extracted.
+The figures below come from `signoff run signoff/switchguard.toml`, the run that CI makes, on revision a03d1dd,
+whose benches and circuits are this revision's ("the CI run" below). The switch, trigger and detector, clamp and
+drivers are extracted from their layouts, and the LNA, bias, coils, pads and routed logic are netlists. This is the
+source that sign-off judges.
 
 | Row | Limit | Unit | Extracted tt | Extracted worst | Extracted status |
 |---|---|---|---|---|---|
 | rx_gain | >= 10 | dB | 20.93 | 19.27 (ff_hot) | met |
-| rx_nf | <= 5.5 | dB | 2.654 | 3.619 (ss_hot) | met |
-| s11 | <= -10 (stretch) | dB | -21.08 | -15.77 (ff_hot) | met |
+| rx_nf | <= 5.5 | dB | 2.656 | 3.622 (ss_hot) | met |
+| s11 | <= -10 (stretch) | dB | -21.1 | -15.78 (ff_hot) | met |
 | stability | >= 1 |  | 1.002 | 1.002 (ss_cold) | met |
 | bias_loop | >= 45 | deg | 63.36 | 61.85 (ss_cold) | met |
 | startup | >= 4.5 | mA | 6.372 | 6.35 (ff_cold) | met |
-| tx_il | <= 1.5 | dB | 0.911 | 1.15 (ss_hot) | met |
-| tx_isolation | >= 25 (stretch) | dB | 45.65 | 44.05 (ss_hot) | met |
-| clamp_tone | <= 0.25 | V | 5.767e-06 | 0.003879 (ff_hot) | met |
+| tx_il | <= 1.5 | dB | 0.9114 | 1.151 (ss_hot) | met |
+| tx_isolation | >= 25 (stretch) | dB | 45.64 | 44.04 (ss_hot) | met |
+| clamp_tone | <= 0.25 | V | 5.769e-06 | 0.003879 (ff_hot) | met |
 | trigger_tone | >= 0 | V | 1.395 | 1.204 (ss_cold) | met |
 | hbm_ant | <= 6 | V | 4.457 | 5.031 (ss_hot) | met |
 | hbm_drain | <= 6 | V | 4.457 | 5.031 (ss_hot) | met |
-| hbm_gate | <= 3 | V | 0.97 | 0.97 (tt) | met |
+| hbm_gate | <= 3 | V | 0.9695 | 0.9695 (tt) | met |
 | leakage | <= 2 | uA | 0.09708 | 0.3438 (ff_cold temp=125 vddh=3.6) | met |
-| clamp_ramp | <= 0.25 | V | 0.04407 | 0.05006 (ff_hot) | met |
+| clamp_ramp | <= 0.25 | V | 0.04406 | 0.05006 (ff_hot) | met |
 | trim_error | <= 4 | % | 1.208 | 1.947 (ff_hot sample 13) | met |
 | trim_before | printed (stretch) | % | 12.92 | 13.18 (ss_hot sample 15) | printed |
 | power_rx | <= 13 | mW | 7.822 | 7.822 (tt) | met |
 | main_rx_tt | >= 10 | dB | 20.95 | 20.95 (tt) | met |
 | main_rx | >= 10 | dB | 20.95 | 19.3 (ff_hot) | met |
-| main_tx_tt | <= 1.5 | dB | 0.9109 | 0.9109 (tt) | met |
-| main_tx | <= 1.5 | dB | 0.9109 | 1.15 (ss_hot) | met |
-| model_nf | <= 0.5 | dB | 0.0044 | 0.0071 (ff_hot) | met |
+| main_tx_tt | <= 1.5 | dB | 0.9114 | 0.9114 (tt) | met |
+| main_tx | <= 1.5 | dB | 0.9114 | 1.151 (ss_hot) | met |
+| model_nf | <= 0.5 | dB | 0.0043 | 0.0071 (ff_hot) | met |
 | logic_bench | <= 0 |  | 0 | 0 (tt) | met |
 | logic_reset | <= 0 |  | 0 | 0 (tt) | met |
 | flow_setup | >= 0 | ns | 5.654 | 5.654 (tt) | met |
 | flow_hold | >= 0 | ns | 0.2086 | 0.2086 (tt) | met |
 | flow_route | <= 0 |  | 0 | 0 (tt) | met |
-| bbm_rx_to_tx | >= 0 | ns | 74.36 | 59.47 (ff_cold) | met |
-| bbm_tx_to_rx | >= 0 | ns | 68.24 | 39.17 (ff_hot) | met |
-| bbm_tx_pair_rx_to_tx | >= 0 | ns | 22.91 | 18.48 (ff_cold) | met |
-| bbm_tx_pair_tx_to_rx | >= 0 | ns | 77.17 | 54.61 (ff_cold) | met |
-| tx_settled_ant | <= 2 | mV/us | 0.1795 | 0.6731 (ff_hot) | met |
-| tx_settled_bus | <= 2 | mV/us | 0.1646 | 0.2817 (ff_cold) | met |
-| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1527 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
-| tx_ant_trough | >= 0 | V | 0.4786 | 0.3684 (ss_cold) | met |
+| bbm_rx_to_tx | >= 0 | ns | 74.35 | 59.46 (ff_cold) | met |
+| bbm_tx_to_rx | >= 0 | ns | 68.27 | 39.19 (ff_hot) | met |
+| bbm_tx_pair_rx_to_tx | >= 0 | ns | 22.92 | 18.48 (ff_cold) | met |
+| bbm_tx_pair_tx_to_rx | >= 0 | ns | 77.17 | 54.6 (ff_cold) | met |
+| tx_settled_ant | <= 2 | mV/us | 0.1796 | 0.6736 (ff_hot) | met |
+| tx_settled_bus | <= 2 | mV/us | 0.1648 | 0.2818 (ff_cold) | met |
+| tx_ant_trough_vswr2 | >= 0 | V |  | 0.1528 (ss_cold rant=100 vdd=1.08 vddh=3.0) | met |
+| tx_ant_trough | >= 0 | V | 0.4787 | 0.3685 (ss_cold) | met |
 | trim_dnl | <= 0.5 | LSB | 0.0039 | 0.0047 (ff_cold) | met |
 
 ### 4.2 Schematic
 
 The figures below come from `signoff sim signoff/switchguard.toml rx stab loop tx hbm leak ramp power main trim drv
-model --schematic --out build/schematic` on revision d14e0df, with every block as its schematic. The logic's rows do not depend on the
-analog netlist and were not part of this run; they are in table 4.1. The trim rows come from the trim bench alone
-with `--schematic` on revision 2090d5a.
+model --schematic --out build/schematic` on revision a03d1dd, with every block as its schematic. The logic's rows
+do not depend on the analog netlist and were not part of this run; they are in table 4.1.
 
 | Row | Limit | Unit | Schematic tt | Schematic worst | Schematic status |
 |---|---|---|---|---|---|
@@ -168,14 +165,13 @@ with `--schematic` on revision 2090d5a.
 
 The model's own figures at each corner come from the model bench in the CI run of table 4.1: the Friis cascade of
 the ANT-side network, the switch and the LNA, each from a block run at that corner, and the trim law with Pelgrom
-mismatch from the kit's mismatch parameters. The trim row comes from `signoff sim signoff/switchguard.toml model
---corner tt,ss_cold,ss_hot,ff_cold,ff_hot` on revision 2090d5a, whose model trims each part from its VDD pin.
+mismatch from the kit's mismatch parameters.
 
 | Row | Model figure | Limit | Unit | tt | Worst | Status |
 |---|---|---|---|---|---|---|
 | rx_gain | model's gain | >= 10 | dB | 20.93 | 19.26 (ff_hot) | met |
-| rx_nf | model's noise figure | <= 5.5 | dB | 2.658 | 3.622 (ss_hot) | met |
-| model_nf | model against transistors | <= 0.5 | dB | 0.0044 | 0.0071 (ff_hot) | met |
+| rx_nf | model's noise figure | <= 5.5 | dB | 2.66 | 3.625 (ss_hot) | met |
+| model_nf | model against transistors | <= 0.5 | dB | 0.0043 | 0.0071 (ff_hot) | met |
 | trim_error | model's 99.7th percentile of 2000 draws | <= 4 | % | 1.526 | 1.961 (ss_cold) | met |
 
 ## 5. RX path
@@ -189,7 +185,7 @@ plots in this datasheet are written by `tools/plots.py` (`make plots`), each nam
 
 ![S11 over frequency](plot_s11.png)
 
-At 2.44 GHz the extracted core gives 20.9 dB of gain and 2.65 dB of noise figure at tt, and 19.3 dB (ff_hot) and
+At 2.44 GHz the extracted core gives 20.9 dB of gain and 2.66 dB of noise figure at tt, and 19.3 dB (ff_hot) and
 3.62 dB (ss_hot) at the worst corners (table 4.1). S11 stays below -15.8 dB over the band at every corner. The
 two-port's stability factor mu is at least 1.002 from 0.01 to 100 GHz, where it tends to 1 at both ends because the
 two-port is nearly lossless there, and the bias block's replica loop has at least 61.9 degrees of phase margin at
@@ -207,7 +203,7 @@ tx bench once ANT's DC level has settled under the tone, and by the main bench a
 At 8 dBm the extracted core loses 0.91 dB at tt and 1.15 dB at ss_hot, in the tx bench and in the main bench
 alike, and isolates the LNA by at least 44 dB. During the tone the VDDH clamp's gate rises by at most 3.9 mV, the
 trigger diode keeps at least 1.2 V of reverse bias, and ANT's trough stays at or above 0.368 V into 50 ohm and
-0.153 V into a 100 ohm antenna (VSWR 2:1) at the low supplies (CI run).
+0.152 V into a 100 ohm antenna (VSWR 2:1) at the low supplies (CI run).
 
 ## 7. ESD behaviour
 
@@ -359,7 +355,8 @@ cell models, and writes `ip/swctl.sp` from it: six cells (an input buffer, an in
 ## 11. Layout
 
 The drawn core is four blocks, each from a Magic Tcl script of its own, each passing DRC and LVS in its own
-sign-off configuration. The pictures are written by `layout/render.py` (`make layout-png`) from the GDS that `make
+sign-off configuration. Each also passes the kit's wide-line spacing rules (M1.e to M5.f, TM2.bR) and its latch-up
+tie distance (LU.b) in `make rules`, which stands in for signoff's DRC on those rules (README, Known issues). The pictures are written by `layout/render.py` (`make layout-png`) from the GDS that `make
 layout` builds.
 
 | Block | Size | Configuration |

@@ -418,3 +418,30 @@ Magic script.
 - Fix: a refused part prints its DAC's figures and no error after trim, so trim_error finds no value and fails,
   and trim_dnl is judged.
 - Run: `signoff run signoff/switchguard.toml --only faults` (2 of 2 caught); CI.
+
+## 42. Four layout rule breaks that signoff's DRC passed
+- What: a check of a clean checkout found the clamp's gate bars 0.20 um from the next row's tie in Metal1 and
+  0.23 um in Metal2 (M1.e wants 0.22 um, M2.e 0.24 um, beside a wide line), esd_trig's TopMetal2 strips 2.0 to
+  2.6 um apart over runs of 53 to 122 um (TM2.bR wants 5 um beside a line over 5 um wide), and the middle of the
+  switch's RX and TX series rows up to 34 um from the nearest substrate tie (LU.b allows 20 um).
+- Cause: signoff's DRC is the kit's KLayout deck, which computes these rules but passes them. Its separation
+  check shields a wide line with its own metal, and its LU.b flags an active only where the tie's reach misses
+  all of it.
+- Fix: the clamp's gate bar and its Metal2 strip end 0.22 and 0.24 um short of the tie, esd_trig's TopMetal2
+  strips stand 5 um apart, and a tie runs between the switch's RX and TX series rows, which puts every part of
+  them within 12 um of a tie. `layout/rule_check.py` measures the wide-line spacing rules (M1.e to M5.f, TM2.bR)
+  with shielding off and LU.b on every part of an active, and `make rules` runs it on every drawn block in CI.
+- Run: `make rules` (4 blocks, 0 missed); `signoff run` on each drawn block's configuration; CI.
+
+## 43. The main bench stopped in power-up at ss_hot
+- What: with the redrawn blocks' wiring capacitances, the main bench at ss_hot stopped 2.28 us into the power-up
+  with VDDH first (ngspice: timestep too small, at the trigger diode), so startup, main_rx and main_tx had no value
+  there. Every node that was printed lay below 0.7 V and moved smoothly.
+- Cause: the bench ran with a charge floor (chgtol) of 0.1 pC, ten times the default, to take steps out of the
+  power-up. Every charge there lies under that floor, so the truncation error no longer held the step, which had
+  grown to 0.18 us when a step and every shorter retry of it failed to converge. The same deck with the default
+  floor, or with any of several small changes of tolerance, ran through.
+- Fix: the default charge floor. The figures moved by at most 0.0012 dB at tt and ss_hot, and the bench's CPU time
+  rose by about a fifth (`make cpu-time`: 175 s at ff_cold, 155 s at ss_hot, against a budget of 240 s).
+- Run: the failing deck alone with each tolerance; its power-up at the five corners with 30 values of the bus's
+  wiring capacitance (0 of 150 stopped, with either floor); `make cpu-time BENCH=main` at ff_cold and ss_hot; CI.
