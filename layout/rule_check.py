@@ -43,13 +43,16 @@ def spots(layout, shapes):
 
 
 # --- Wide-line spacing -----------------------------------------------------------
-def wide_space(layout, metal, space, width, run):
+def wide_space(layout, metal, rules, key):
+    """The rule's text and its breaks, for the kit's rule KEY (M1_e, Mn_f, TM2_bR)."""
+    space, width, run = (rules[key + tail] for tail in ("", "_w", "_cr"))
+    what = f"Min. space beside a line wider than {width} um, over a run of more than {run} um, is {space} um"
     um = lambda v: int(round(v / layout.dbu))
     half = um(width / 2)
     wide = metal.sized(-half).sized(half)
     pairs = metal.separation_check(wide, um(space), False, db.Metrics.Euclidian, None,
                                    um(run) + 1, None, False)
-    return spots(layout, pairs)
+    return what, spots(layout, pairs)
 
 
 # --- Latch-up ------------------------------------------------------------------
@@ -67,7 +70,7 @@ def latchup(layout, top, reach):
     nwell, blocked = region(layout, top, NWELL), region(layout, top, NSD_BLK)
     ptap = (activ & psd) - nwell
     nact = activ - psd - blocked - nwell
-    covered = ptap.minkowski_sum(tie_reach(layout, reach)) if not ptap.is_empty() else db.Region()
+    covered = ptap.minkowski_sum(tie_reach(layout, reach))
     return spots(layout, (nact - covered).merged())
 
 
@@ -80,17 +83,13 @@ def check(gds, block):
 
     found = []
     for name, layer in METALS.items():
-        key = "M1" if name == "M1" else "Mn"
         metal = region(layout, top, layer)
         for suffix in ("e", "f"):
-            space, width, run = (rules[f"{key}_{suffix}{tail}"] for tail in ("", "_w", "_cr"))
-            what = f"Min. space beside a line wider than {width} um, over a run of more than {run} um, is {space} um"
-            found.append((f"{name}.{suffix}", what, wide_space(layout, metal, space, width, run)))
+            key = f"{'M1' if name == 'M1' else 'Mn'}_{suffix}"
+            found.append((f"{name}.{suffix}", *wide_space(layout, metal, rules, key)))
 
     top_metal = region(layout, top, TOPMETAL) - region(layout, top, IND)
-    space, width, run = rules["TM2_bR"], rules["TM2_bR_w"], rules["TM2_bR_cr"]
-    what = f"Min. space beside a line wider than {width} um, over a run of more than {run} um, is {space} um"
-    found.append(("TM2.bR", what, wide_space(layout, top_metal, space, width, run)))
+    found.append(("TM2.bR", *wide_space(layout, top_metal, rules, "TM2_bR")))
 
     reach = rules["LU_b"]
     what = f"Max. space from each part of N+Activ outside NWell to a substrate tie is {reach} um"

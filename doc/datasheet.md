@@ -356,8 +356,8 @@ cell models, and writes `ip/swctl.sp` from it: six cells (an input buffer, an in
 
 The drawn core is four blocks, each from a Magic Tcl script of its own, each passing DRC and LVS in its own
 sign-off configuration. Each also passes the kit's wide-line spacing rules (M1.e to M5.f, TM2.bR) and its latch-up
-tie distance (LU.b) in `make rules`, which stands in for signoff's DRC on those rules (README, Known issues). The pictures are written by `layout/render.py` (`make layout-png`) from the GDS that `make
-layout` builds.
+tie distance (LU.b) in `make rules`, which stands in for signoff's DRC on those rules (README, Known issues). The
+pictures are written by `layout/render.py` (`make layout-png`) from the GDS that `make layout` builds.
 
 | Block | Size | Configuration |
 |---|---|---|
